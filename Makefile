@@ -1,0 +1,36 @@
+# vasbiasref: the project's commands.
+#   make wake        the main job: the wake-up bench at the typical corner, with its figures
+#   make test        what CI runs: signoff on every configuration in signoff/, then the
+#                    project's own tests
+#   make zero-state  design-review finding 11: the no-start-up fault planted in a copy, every
+#                    bench at tt; each must give no value (writes docs/zero-state.md)
+SHELL := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+
+.PHONY: wake test signoff own-tests zero-state clean
+
+wake:
+	signoff sim signoff/vbr.toml wake --corner tt --samples 0
+
+test: signoff own-tests
+
+# Every configuration, whole. The verdict is signoff's last line: only SIGNOFF PASS is
+# signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending.
+signoff:
+	@mkdir -p build
+	@set -o pipefail; for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) 2>&1 | tee $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "signoff verdict: $$(tail -n 1 $$log)"; exit 1; }; \
+	done
+
+own-tests:
+	bash tests/run
+
+zero-state:
+	bash tests/zero_state.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,298 @@
+startup: start-up of vasbiasref from zero current, worst of seven cases
+* Prints worst_us and master_ua, and for each case case_us_<case> and case_margin_ns_<case>.
+* Each case is its own transient in this deck (alterparam and reset keep the sample):
+*   en1_q0     en rises with a 1 ns edge from power-down; ready store forced to 0 by .ic
+*   en1_q1     the same with the ready store forced to 1
+*   en100_q1   en rises with a 100 ns edge; store forced to 1
+*   ramp1_q0   supply and en ramp together from 0 in 1 us; store starts at 0 (uic)
+*   ramp1_q1   the same with the store starting at 1 (q at the final supply, qb at 0)
+*   ramp100_q1 supply and en ramp from 0 in 100 us; store starts at 1
+*   pd100      en rises (1 ns), 15 us later en falls for 100 ns, then rises again
+* The event is en at the pin (50 % of the supply) for the edge cases, the second rise
+* for pd100, and the end of the ramp for the supply ramps. final_k is the mean of output
+* k over the last 1 us of the case; case_us_<case> runs from the event to the later of the
+* last moment any output is outside 2 % of its final and ready's last rise.
+* Ready counts as high above half the final supply. From the start of the case (for
+* pd100: from en's fall) ready must stay low up to the last moment any output is below
+* 90 % of its final (case_margin_ns_<case>, the first moment ready is high less that moment,
+* must not be negative) and must be high at the end; otherwise the case fails and
+* worst_us is none. Any case whose master current is below 0.3 uA makes every figure
+* none.
+.param vs0=0 trmp=1u es0=0 ten=100n tedge=1u tpd=1 epd=0 qic=0 qbic=0
+Vdd vdd 0 pwl(0 {vs0} 100n {vs0} {100n+trmp} {vdd})
+Ven enr 0 pwl(0 {es0} {ten} {es0} {ten+tedge} {vdd} {tpd} {vdd} {tpd+1n} {epd} {tpd+101n} {epd} {tpd+102n} {vdd})
+* the final supply, read by the control block (a bench-only reference)
+Vref vref 0 {vdd}
+Rref vref 0 1meg
+Vt0 ts0r 0 0
+Vt1 ts1r 0 0
+Vt2 ts2r 0 0
+Vt3 ts3r 0 0
+.param vload=0.6
+.include ../cells/vbr_top.spice
+.include vbr_fixture.inc
+.ic v(xdut.xready.q)={qic} v(xdut.xready.qb)={qbic}
+.control
+save v(vref) v(vdd) v(en) v(ready) v(xdut.vb) v(xdut.xbias.ve2) v(rr0) vl1#branch vl2#branch vl3#branch vl4#branch vl5#branch vl6#branch vl7#branch vl8#branch
+* the final supply, from an operating point of the bench reference
+* accumulators are variables (set), since each run makes a new plot
+op
+let vfin = v(vref)
+set vfs = "$&vfin"
+set allok = 1
+set worst = 0
+set mumin = 1
+foreach k 1 2 3 4 5 6 7
+  * cases by number: 1 en1_q0, 2 en1_q1, 3 en100_q1, 4 ramp1_q0, 5 ramp1_q1, 6 ramp100_q1, 7 pd100
+  set case = en1_q0
+  * defaults: constant supply, en from 0 at 1 us with a 1 ns edge, no power-down pulse
+  set tstop = 16e-6
+  set tstep = 2e-9
+  set uic = ""
+  set tpdv = 1
+  set tedv = 1e-9
+  set tenv = 1e-6
+  set vsv = 1
+  set trv = 1e-9
+  set esv = 0
+  set qv = 0
+  set qbv = 1
+  set tevmin = 0
+  set tstart = 0
+  if $k = 2
+    set case = en1_q1
+    set qv = 1
+    set qbv = 0
+  end
+  if $k = 3
+    set case = en100_q1
+    set tedv = 100e-9
+    set qv = 1
+    set qbv = 0
+  end
+  if $k = 4
+    set case = ramp1_q0
+    set vsv = 0
+    set trv = 1e-6
+    set tenv = 100e-9
+    set tedv = 1e-6
+    set uic = uic
+  end
+  if $k = 5
+    set case = ramp1_q1
+    set vsv = 0
+    set trv = 1e-6
+    set tenv = 100e-9
+    set tedv = 1e-6
+    set uic = uic
+    set qv = 1
+    set qbv = 0
+  end
+  if $k = 6
+    set case = ramp100_q1
+    set vsv = 0
+    set trv = 100e-6
+    set tenv = 100e-9
+    set tedv = 100e-6
+    set uic = uic
+    set qv = 1
+    set qbv = 0
+    set tstop = 116e-6
+    set tstep = 10e-9
+  end
+  if $k = 7
+    set case = pd100
+    set tpdv = 15e-6
+    set tstop = 31e-6
+    set tevmin = 15.05e-6
+    set tstart = 15e-6
+  end
+  alterparam trmp = $trv
+  alterparam ten = $tenv
+  alterparam tedge = $tedv
+  alterparam tpd = $tpdv
+  alterparam epd = 0
+  alterparam es0 = 0
+  * vs0, qic, qbic are fractions of the supply
+  let vsn = $vsv*$vfs
+  let qn = $qv*$vfs
+  let qbn = $qbv*$vfs
+  alterparam vs0 = $&vsn
+  alterparam qic = $&qn
+  alterparam qbic = $&qbn
+  reset
+  tran $tstep $tstop 0 $tstep $uic
+  let n = length(time)
+  let tend = time[n-1]
+  let dt = time[1,n-1] - time[0,n-2]
+  let tm = (time[1,n-1] + time[0,n-2])/2
+  let tr = time[1,n-1]
+  let wf = (tm ge tend - 1e-6)
+  let wfs = mean(dt*wf)
+  let y = (v(xdut.vb) - v(xdut.xbias.ve2))*1e-6/v(rr0)
+  let mu = mean(dt*wf*(y[1,n-1] + y[0,n-2])/2)/wfs
+  let i1 = vl1#branch
+  let i2 = vl2#branch
+  let i3 = vl3#branch
+  let i4 = vl4#branch
+  let i5 = vl5#branch
+  let i6 = vl6#branch
+  let i7 = vl7#branch
+  let i8 = vl8#branch
+  let y = i1
+  let f1 = mean(dt*wf*(y[1,n-1] + y[0,n-2])/2)/wfs
+  let y = i2
+  let f2 = mean(dt*wf*(y[1,n-1] + y[0,n-2])/2)/wfs
+  let y = i3
+  let f3 = mean(dt*wf*(y[1,n-1] + y[0,n-2])/2)/wfs
+  let y = i4
+  let f4 = mean(dt*wf*(y[1,n-1] + y[0,n-2])/2)/wfs
+  let y = i5
+  let f5 = mean(dt*wf*(y[1,n-1] + y[0,n-2])/2)/wfs
+  let y = i6
+  let f6 = mean(dt*wf*(y[1,n-1] + y[0,n-2])/2)/wfs
+  let y = i7
+  let f7 = mean(dt*wf*(y[1,n-1] + y[0,n-2])/2)/wfs
+  let y = i8
+  let f8 = mean(dt*wf*(y[1,n-1] + y[0,n-2])/2)/wfs
+  let ok = 1
+  if mu < $mumin
+    set mumin = "$&mu"
+  end
+  if mu < 0.3e-6
+    let ok = 0
+  end
+  let fmin = f1
+  if f2 < fmin
+    let fmin = f2
+  end
+  if f3 < fmin
+    let fmin = f3
+  end
+  if f4 < fmin
+    let fmin = f4
+  end
+  if f5 < fmin
+    let fmin = f5
+  end
+  if f6 < fmin
+    let fmin = f6
+  end
+  if f7 < fmin
+    let fmin = f7
+  end
+  if f8 < fmin
+    let fmin = f8
+  end
+  if fmin < 0.1e-6
+    let ok = 0
+  end
+  let vh = $vfs/2
+  * the event
+  if $trv > 0.5e-6
+    let tev = 100e-9 + $trv
+  else
+    let m = (v(en) gt vh)*(time ge $tevmin)
+    let tev = vecmin(time*m + 1*(1-m))
+  end
+  if tev > tend
+    let ok = 0
+  end
+  * pd100: the window opens when ready has cleared after en's fall, which must come
+  * before any output drops below 90 %; the forced-1 cases: 10 ns after the store's release
+  let tst = $tstart
+  if $k = 7
+    let rl = (v(ready) lt vh)*(time ge $tstart)
+    let tst = vecmin(time*rl + 1*(1-rl))
+    let s0 = vl1#branch/f1
+    let s0 = (s0 + vl2#branch/f2 - abs(s0 - vl2#branch/f2))/2
+    let s0 = (s0 + vl3#branch/f3 - abs(s0 - vl3#branch/f3))/2
+    let s0 = (s0 + vl4#branch/f4 - abs(s0 - vl4#branch/f4))/2
+    let s0 = (s0 + vl5#branch/f5 - abs(s0 - vl5#branch/f5))/2
+    let s0 = (s0 + vl6#branch/f6 - abs(s0 - vl6#branch/f6))/2
+    let s0 = (s0 + vl7#branch/f7 - abs(s0 - vl7#branch/f7))/2
+    let s0 = (s0 + vl8#branch/f8 - abs(s0 - vl8#branch/f8))/2
+    let lw = (s0 lt 0.9)*(time ge $tstart)
+    let tlow = vecmin(time*lw + 1*(1-lw))
+    if tst > tlow
+      let ok = 0
+    end
+  end
+  if $qv > 0.5
+    if $trv < 0.5e-6
+      let tst = 10e-9
+    end
+  end
+  let inw = time ge tst
+  let rh = (v(ready) gt vh)*inw
+  let ru = ((rh[1,n-1] - rh[0,n-2]) gt 0.5)
+  let trl = vecmax(tr*ru)
+  if rh[n-1] < 0.5
+    let ok = 0
+  end
+  if ok > 0.5
+    let s1 = i1/f1
+    let s2 = i2/f2
+    let s3 = i3/f3
+    let s4 = i4/f4
+    let s5 = i5/f5
+    let s6 = i6/f6
+    let s7 = i7/f7
+    let s8 = i8/f8
+    let smin = s1
+    let smax = s1
+    let smin = (smin + s2 - abs(smin - s2))/2
+    let smax = (smax + s2 + abs(smax - s2))/2
+    let smin = (smin + s3 - abs(smin - s3))/2
+    let smax = (smax + s3 + abs(smax - s3))/2
+    let smin = (smin + s4 - abs(smin - s4))/2
+    let smax = (smax + s4 + abs(smax - s4))/2
+    let smin = (smin + s5 - abs(smin - s5))/2
+    let smax = (smax + s5 + abs(smax - s5))/2
+    let smin = (smin + s6 - abs(smin - s6))/2
+    let smax = (smax + s6 + abs(smax - s6))/2
+    let smin = (smin + s7 - abs(smin - s7))/2
+    let smax = (smax + s7 + abs(smax - s7))/2
+    let smin = (smin + s8 - abs(smin - s8))/2
+    let smax = (smax + s8 + abs(smax - s8))/2
+    let out2 = ((smax gt 1.02) + (smin lt 0.98)) gt 0.5
+    let tout = vecmax(time*out2*inw)
+    let t90 = vecmax(time*(smin lt 0.9)*inw)
+    * first moment ready is high in the window
+    let trh = vecmin(time*rh + 1*(1-rh))
+    let tw = tout
+    if trl > tw
+      let tw = trl
+    end
+    let c_us = (tw - tev)*1e6
+    let c_margin_ns = (trh - t90)*1e9
+    if c_us < 0
+      let c_us = 0
+    end
+    echo case_us_$case = $&c_us
+    echo case_margin_ns_$case = $&c_margin_ns
+    if c_margin_ns < 0
+      set allok = 0
+    end
+    if c_us > $worst
+      set worst = "$&c_us"
+    end
+  else
+    echo case_us_$case = none
+    echo case_margin_ns_$case = none
+    set allok = 0
+  end
+end
+let master_ua = $mumin*1e6
+print master_ua
+if $mumin < 0.3e-6
+  set allok = 0
+end
+if $allok > 0.5
+  let worst_us = $worst
+  print worst_us
+else
+  echo "worst_us = none"
+end
+.endc
+.end

@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+"""Known-answer tests of the benches' arithmetic.
+
+Each bench in benches/ is a measurement that the project writes, so it gets short tests here:
+the bench's own deck runs on a behavioural stand-in for the macro (tests/cases/fake_*.spice)
+whose currents, voltages and waveforms are known, and the figures that it prints are compared
+with the answers worked out below. Cases catch a factor of 2, a swapped sign or edge, the worst
+of several values picked in both orders, a dead master current (the figure must be none), and a
+missing or garbled input (the run must fail, or the figure must be none; never a number).
+
+Only the deck's `.include ../cells/vbr_top.spice` is swapped for the stand-in, and the kit's
+models are loaded at tt (the fixture's reference resistor is a kit device). ngspice runs with
+one thread, as under signoff. Exit status: 0 when every case passes, 1 otherwise.
+"""
+
+import cmath
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PDK = os.environ.get("PDK_ROOT", "")
+INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
+                   r"Unable to open|could not find a valid modelname|Warning : IC on non-existent node", re.M)
+
+
+def deck(bench, fake, params, temp=27):
+    """The bench's deck with the stand-in (fake.spice, beside it) in place of the macro, the
+    models, and the test's parameters last."""
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n")
+    body = []
+    for line in lines[1:]:
+        if re.match(r"(?i)^\.include\s+\.\./cells/vbr_top\.spice", line):
+            line = ".include fake.spice"
+        elif re.match(r"(?i)^\.include\s+vbr_fixture\.inc", line):
+            line = f".include {ROOT / 'benches' / 'vbr_fixture.inc'}"
+        body.append(line)
+    text = "\n".join(body)
+    extra = "\n".join(f".param {name}={value}" for name, value in params.items())
+    # as signoff gives it: the models, the temperature and the supply parameter
+    head = f"{lines[0]}\n.lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp {temp}\n.param vdd=1.8\n"
+    # parameters go last before the control block, so that they win over the bench's defaults
+    at = re.search(r"(?im)^\.control\b", text)
+    return head + text[:at.start()] + extra + "\n" + text[at.start():]
+
+
+def stand_in(fake, drop=()):
+    """The stand-in's text, less the lines that a broken-input case takes out."""
+    lines = (CASES / fake).read_text().split("\n")
+    return "\n".join(line for line in lines if not any(line.startswith(word) for word in drop))
+
+
+def run(bench, fake, params, temp=27, drop=()):
+    """(figures, log). figures: {name: float or None for 'none'}; the last print of a name wins."""
+    with tempfile.TemporaryDirectory(prefix=f"bt_{bench}_") as folder:
+        Path(folder, ".spiceinit").write_text(INIT)
+        Path(folder, "t.sp").write_text(deck(bench, fake, params, temp))
+        Path(folder, "fake.spice").write_text(stand_in(fake, drop))
+        done = subprocess.run(["ngspice", "-b", "t.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
+                              env=os.environ | {"SPICE_USERINIT_DIR": folder, "HOME": folder})
+    log = done.stdout + done.stderr
+    figures = {}
+    for line in log.split("\n"):
+        match = VALUE.match(line)
+        if match:
+            word = match[2]
+            try:
+                figures[match[1].lower()] = None if word.lower() == "none" else float(word)
+            except ValueError:
+                figures[match[1].lower()] = "garbled"
+    return figures, log
+
+
+class Case:
+    def __init__(self, name, bench, fake, params, expect, temp=27, drop=(), fails=False, tol=1e-3):
+        """expect: {figure: value, or None for 'none'}. With fails, expect holds the rows'
+        limits instead, {figure: (min or None, max or None)}: the run must then stop, print
+        none, or print a value that the row refuses."""
+        self.name, self.bench, self.fake, self.params = name, bench, fake, params
+        self.expect, self.temp, self.drop, self.fails, self.tol = expect, temp, drop, fails, tol
+
+    def check(self):
+        figures, log = run(self.bench, self.fake, self.params, self.temp, self.drop)
+        errors = ERROR.findall(log)
+        if self.fails:
+            # A missing or garbled input must stop the run, or leave the judged figures without
+            # a value, or give values that their rows refuse.
+            if errors:
+                return True, "failed as it must (ngspice error)"
+            passing = []
+            for name, (low, high) in self.expect.items():
+                got = figures.get(name)
+                if isinstance(got, float) and (low is None or got >= low) and (high is None or got <= high):
+                    passing.append(f"{name}={got:g}")
+            if passing:
+                return False, f"a broken input passed its row: {', '.join(passing)}"
+            return True, "failed as it must (" + ", ".join(f"{n}={figures.get(n, 'missing')}" for n in self.expect) + ")"
+        if errors:
+            return False, f"ngspice: {errors[0]}"
+        problems = []
+        for name, want in self.expect.items():
+            got = figures.get(name, "missing")
+            if want is None:
+                if got is not None:
+                    problems.append(f"{name}={got} (want none)")
+            elif not isinstance(got, float):
+                problems.append(f"{name}={got} (want {want:g})")
+            else:
+                tol = self.tol if not isinstance(self.tol, dict) else self.tol.get(name, 1e-3)
+                if abs(got - want) > tol * max(1.0, abs(want)):
+                    problems.append(f"{name}={got:.6g} (want {want:.6g})")
+        return not problems, "; ".join(problems) or "ok"
+
+
+def tian_expectation(gm, r0, rld, c0, kb, fp2):
+    """Phase margin, unity-gain frequency and DC gain of the stand-in loop, by bisection."""
+    def ratio(f):
+        s = 2j * math.pi * f
+        z = 1 / (1 / r0 + 1 / rld + s * c0)
+        return gm * kb * z / (1 + s / (2 * math.pi * fp2))
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        mid = math.sqrt(low * high)
+        low, high = (mid, high) if abs(ratio(mid)) > 1 else (low, mid)
+    fu = math.sqrt(low * high)
+    return 180 + math.degrees(cmath.phase(ratio(fu))), fu / 1e6, 20 * math.log10(abs(ratio(1.0)))
+
+
+def rc_times(tau, share):
+    """Time after en for an RC with time constant tau to reach a share of its final value."""
+    return -tau * math.log(1 - share)
+
+
+def cases():
+    found = []
+    zero = {f"ek{k}": 0 for k in range(1, 9)}
+    # outputs: the worst of eight, at the first and at the last output, either sign
+    found += [
+        Case("outputs: +3 % at output 1, master 1.2 uA", "outputs", "fake_top.spice",
+             zero | {"im0": "1.2u", "ek1": 0.03, "ek5": -0.01}, {"err_pct": 3.0, "master_ua": 1.2}),
+        Case("outputs: -3 % at output 8 (worst last, negative)", "outputs", "fake_top.spice",
+             zero | {"ek8": -0.03, "ek2": 0.02}, {"err_pct": 3.0, "master_ua": 1.0}),
+        Case("outputs: 1.5 % at output 3 (a factor of 2 shows)", "outputs", "fake_top.spice",
+             zero | {"ek3": 0.015}, {"err_pct": 1.5}),
+        Case("outputs: master 0.2 uA gives no value", "outputs", "fake_top.spice",
+             zero | {"im0": "0.2u", "ek1": 0.03}, {"err_pct": None, "master_ua": 0.2}),
+        Case("outputs: the core instance missing must fail", "outputs", "fake_top.spice",
+             zero, {"err_pct": (None, 2.0), "master_ua": (0.97, 1.03)}, drop=("Xbias",), fails=True),
+        Case("outputs: the core's ve2 unconnected must fail", "outputs", "fake_top.spice",
+             zero, {"err_pct": (None, 2.0)}, drop=("Vg ve2",), fails=True),
+    ]
+    # mismatch: the sample standard deviation over the mean
+    alt = {f"ek{k}": (0.01 if k % 2 else -0.01) for k in range(1, 9)}
+    one = zero | {"ek4": 0.02}
+    values = [1 + one[f"ek{k}"] for k in range(1, 9)]
+    mean = sum(values) / 8
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / 7) / mean * 100
+    found += [
+        Case("mismatch: +-1 % alternating", "mismatch", "fake_top.spice", alt, {"out_sigma_pct": math.sqrt(8 / 7)}),
+        Case("mismatch: one output +2 %", "mismatch", "fake_top.spice", one, {"out_sigma_pct": sigma}),
+        Case("mismatch: master 0.1 uA gives no value", "mismatch", "fake_top.spice",
+             alt | {"im0": "0.1u"}, {"out_sigma_pct": None}),
+    ]
+    # supply: (max - min) over the ramp / master at vdd; either slope
+    found += [
+        Case("supply: +2 %/V", "supply", "fake_top.spice", {"sv": 0.02}, {"master_change_pct": 0.72, "master_ua": 1.0}),
+        Case("supply: -5 %/V", "supply", "fake_top.spice", {"sv": -0.05}, {"master_change_pct": 1.8}),
+        Case("supply: master 0.25 uA gives no value", "supply", "fake_top.spice", {"im0": "0.25u"},
+             {"master_change_pct": None}),
+        Case("supply: master collapsing to 0.28 uA at 1.98 V gives no value", "supply", "fake_top.spice",
+             {"sv": -4}, {"master_change_pct": None}),
+    ]
+    # testpin: the worst of nine routed currents, first or last; leakage; drop
+    e9 = {f"et{k}": 0 for k in range(1, 10)}
+    found += [
+        Case("testpin: +2.5 % at code 1 (first)", "testpin", "fake_top.spice",
+             e9 | {"et1": 0.025, "et9": -0.01, "idiv": "5n", "ileak": "4n", "ileak0": "2n"},
+             {"err_pct": 2.5, "divert_pct": 0.5, "off_code0_pct": 0.2, "off_worst_pct": 0.4}),
+        Case("testpin: -2.5 % at code 9 (last)", "testpin", "fake_top.spice",
+             e9 | {"et1": 0.01, "et9": -0.025, "ileak": "1n", "ileak0": "-3n"},
+             {"err_pct": 2.5, "off_code0_pct": 0.3, "off_worst_pct": 0.3}),
+        Case("testpin: drop, tbus5 20 mV above itest", "testpin", "fake_top.spice",
+             e9 | {"db5": 0.02, "dbc": 0.007}, {"drop_mv": 20}),
+        Case("testpin: drop, icopy 30 mV above itest", "testpin", "fake_top.spice",
+             e9 | {"db5": -0.01, "dbc": 0.03}, {"drop_mv": 30}),
+        Case("testpin: master 0.25 uA gives no value", "testpin", "fake_top.spice",
+             e9 | {"im0": "0.25u"}, {"err_pct": None}),
+    ]
+    # pd and active: supply currents
+    found += [
+        Case("pd: 35 nA in power-down", "pd", "fake_top.spice", {"ipd": "35n"}, {"idd_na": 35.0, "master_ua": 1.0}),
+        Case("pd: 70 nA (a factor of 2 shows)", "pd", "fake_top.spice", {"ipd": "70n"}, {"idd_na": 70.0}),
+        Case("pd: master 0.2 uA gives no value", "pd", "fake_top.spice", {"im0": "0.2u"}, {"idd_na": None}),
+        Case("active: 5 uA less the outputs", "active", "fake_top.spice", {"iact": "5u"}, {"idd_ua": 5.0, "master_ua": 1.0}),
+        Case("active: 7.5 uA with outputs at 1.3 uA", "active", "fake_top.spice", {"iact": "7.5u", "im0": "1.3u"},
+             {"idd_ua": 7.5}),
+        Case("active: master 0.2 uA gives no value", "active", "fake_top.spice", {"im0": "0.2u"}, {"idd_ua": None}),
+    ]
+    # dvbe: the run's temperature must reach the figure
+    found += [
+        Case("dvbe: +1 % at 27 C", "dvbe", "fake_top.spice", {"derr": 0.01}, {"err_pct": 1.0, "temp_c": 27}),
+        Case("dvbe: -1.5 % at -40 C", "dvbe", "fake_top.spice", {"derr": -0.015}, {"err_pct": 1.5, "temp_c": -40}, temp=-40),
+        Case("dvbe: +0.5 % at 125 C", "dvbe", "fake_top.spice", {"derr": 0.005}, {"err_pct": 0.5, "temp_c": 125}, temp=125),
+        Case("dvbe: master 0.2 uA gives no value", "dvbe", "fake_top.spice", {"im0": "0.2u"}, {"err_pct": None}),
+    ]
+    # wake: en reaches half the supply at the pin at about 1.0005 us (1 ns edge, 1 kohm, 10 fF);
+    # each output's current reaches its next stage through 10 kohm and 0.5 pF, 5 ns later
+    ten, lag = 1.0e-6 + 0.5e-9, 5e-9
+    rise = lambda t0, t1, peak, share: t0 + (t1 - t0) * share / peak + lag
+    fall = lambda t1, t2, peak, share: t1 + (t2 - t1) * (peak - share) / (peak - 1) + lag
+    # sha: 0 until 1.5 us, up to 1.10 at 2.5 us, down to 1.00 at 3.5 us; ready up 3.0, down 3.2, up 3.6
+    t90 = rise(1.5e-6, 2.5e-6, 1.10, 0.9)
+    base = {"mode": 0, "iinj": "2n", "im0": "1u"}
+    slow = base | {"tb0": "2.0u", "tb1": "3.0u", "tb2": "5.0u", "pb": 1.2, "tr3": "3.4u"}
+    # margins: a 2 ns time step in a difference of a few hundred ns
+    tol = {"wake_us": 2e-3, "ready_margin_ns": 1e-2, "peak_ratio": 2e-3, "trip_pct": 1e-3, "startup_pct": 1e-3,
+           "master_ua": 1e-3}
+    found += [
+        Case("wake: ready's last rise ends the wake-up", "wake", "fake_wake.spice", base,
+             {"wake_us": (3.6e-6 + 0.5e-9 - ten) * 1e6, "ready_margin_ns": (3.0e-6 + 0.5e-9 - t90) * 1e9,
+              "peak_ratio": 1.10, "trip_pct": 105.0, "startup_pct": 0.2, "master_ua": 1.0}, tol=tol),
+        Case("wake: a slow output 2 ends the wake-up (worst first)", "wake", "fake_wake.spice", slow | {"kb": 2},
+             {"wake_us": (fall(3.0e-6, 5.0e-6, 1.2, 1.02) - ten) * 1e6,
+              "ready_margin_ns": (3.0e-6 + 0.5e-9 - rise(2.0e-6, 3.0e-6, 1.2, 0.9)) * 1e9, "peak_ratio": 1.2}, tol=tol),
+        Case("wake: a slow output 7 ends the wake-up (worst last)", "wake", "fake_wake.spice", slow | {"kb": 7},
+             {"wake_us": (fall(3.0e-6, 5.0e-6, 1.2, 1.02) - ten) * 1e6, "peak_ratio": 1.2}, tol=tol),
+        Case("wake: ready before 90 % gives a negative margin", "wake", "fake_wake.spice",
+             base | {"tr1": "2.0u"}, {"ready_margin_ns": (2.0e-6 + 0.5e-9 - t90) * 1e9}, tol=tol),
+        Case("wake: ready never rising gives no value", "wake", "fake_wake.spice",
+             base | {"tr1": "20u", "tr2": "21u", "tr3": "22u"}, {"wake_us": None, "ready_margin_ns": None}),
+        Case("wake: master 0.2 uA gives no value", "wake", "fake_wake.spice", base | {"im0": "0.2u"},
+             {"wake_us": None, "ready_margin_ns": None, "startup_pct": None}),
+        Case("wake: the injector missing must fail", "wake", "fake_wake.spice", base,
+             {"wake_us": (None, 5.0), "startup_pct": (None, 2.0)}, drop=("XINJ dinj",), fails=True),
+    ]
+    # startup: outputs follow en through an RC of 0.5 us; ready when x passes 95 % (1 ns edge case)
+    tau = 0.5e-6
+    found += [
+        Case("startup: RC outputs, ready at 95 %", "startup", "fake_wake.spice", {"mode": 1, "tau": "0.5u", "rth": 0.95},
+             {"case_us_en1_q0": rc_times(tau, 0.98) * 1e6,
+              "case_margin_ns_en1_q0": (rc_times(tau, 0.95) - rc_times(tau, 0.90)) * 1e9},
+             tol={"case_us_en1_q0": 5e-3, "case_margin_ns_en1_q0": 1e-2}),
+        Case("startup: ready at 85 %, before the outputs reach 90 %, fails", "startup", "fake_wake.spice",
+             {"mode": 1, "tau": "0.5u", "rth": 0.85},
+             {"case_margin_ns_en1_q0": (rc_times(tau, 0.85) - rc_times(tau, 0.90)) * 1e9, "worst_us": None},
+             tol={"case_margin_ns_en1_q0": 1e-2}),
+        Case("startup: master 0.2 uA gives no value", "startup", "fake_wake.spice",
+             {"mode": 1, "im0": "0.2u"}, {"worst_us": None}),
+    ]
+    # loop: Tian's double injection against the stand-in's known return ratio; a finite load
+    # at the break (rld) is where a voltage injection alone would read wrong
+    for label, params in (("rld 10 Mohm, pole 300 kHz", {}), ("rld 2 Mohm, pole 1 MHz", {"rld": "2meg", "fp2": "1meg"})):
+        p = {"gm": 10e-6, "r0": 10e6, "rld": 10e6, "c0": 10e-12, "kb": 2, "fp2": 300e3}
+        p |= {key: float(value.replace("meg", "e6")) for key, value in params.items()}
+        pm, fu, a0 = tian_expectation(p["gm"], p["r0"], p["rld"], p["c0"], p["kb"], p["fp2"])
+        found.append(Case(f"loop: {label}", "loop", "fake_loop.spice", params,
+                          {"pm_deg": pm, "ugf_mhz": fu, "a0_db": a0, "master_ua": 1.0},
+                          tol={"pm_deg": 5e-3, "ugf_mhz": 5e-3, "a0_db": 5e-3, "master_ua": 1e-3}))
+    found.append(Case("loop: master 0.2 uA gives no value", "loop", "fake_loop.spice", {"im0": "0.2u"}, {"pm_deg": None}))
+    return found
+
+
+def main():
+    if not PDK or not Path(PDK, "sky130A").is_dir():
+        print("bench tests: PDK_ROOT has no sky130A; the tests can't run")
+        return 1
+    chosen = cases()
+    if len(sys.argv) > 1:
+        chosen = [case for case in chosen if any(word in case.name for word in sys.argv[1:])]
+    jobs = max(1, min(len(os.sched_getaffinity(0)), 8))
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(lambda case: (case, *case.check()), chosen))
+    failed = 0
+    for case, ok, words in results:
+        print(f"{'PASS' if ok else 'FAIL'}  {case.name}: {words}")
+        failed += not ok
+    print(f"bench tests: {len(results) - failed} of {len(results)} passed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+* TEST CASE, NOT PRODUCT: behavioural stand-ins for the blocks of vbr_top forming a loop with a
+* known return ratio, used only by tests/bench_tests.py to check the loop bench's arithmetic
+* (Tian's double injection). Never part of the macro; signoff never sees it.
+* vbr_ota: a transconductance {gm} from (va - vb) out of vo, into {r0} (to 1.0 V) and {c0}.
+* vbr_bias: vo loads {rld} (to 1.0 V); a unity buffer and an RC pole at {fp2} feed
+*   vb = va + {kb} (1.0 - v(x)); va = 0.7 V; the master reads {im0} whatever vb is.
+* Return ratio at the break in vo: T(s) = gm kb (r0 || rld || 1/(s c0)) / (1 + s/(2 pi fp2)).
+.param gm=10u r0=10meg rld=10meg c0=10p kb=2 fp2=300k im0=1u
+.subckt vbr_ota vdd vss va vb vo vld nbias boost pd pdb
+Gm vo vss va vb {gm}
+Ro vo vr {r0}
+Vr vr vss 1.0
+Co vo vss {c0}
+Rt tail vss 1meg
+Rl vld vss 1meg
+.ends vbr_ota
+.subckt vbr_bias vdd vss en va vb vo nbias vcas pd pdb nrun boost icopy cgc
++ iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8
++ tbus1 tbus2 tbus3 tbus4 tbus5 tbus6 tbus7 tbus8
++ cgn1 cgn2 cgn3 cgn4 cgn5 cgn6 cgn7 cgn8
++ cgt1 cgt2 cgt3 cgt4 cgt5 cgt6 cgt7 cgt8
+Va va vss 0.7
+Rld vo vr {rld}
+Vr vr vss 1.0
+Ex x1 vss vo vss 1
+Rp x1 x 1meg
+Cp x vss {1/(6.283185307*1meg*fp2)}
+Eb vb va vr2 x {kb}
+Vr2 vr2 vss 1.0
+XR1 vb  r1  vss sky130_fd_pr__res_high_po w=0.69 l=13.08
+XR2 r1  r2  vss sky130_fd_pr__res_high_po w=0.69 l=13.08
+XR3 r2  r3  vss sky130_fd_pr__res_high_po w=0.69 l=13.08
+XR4 r3  r4  vss sky130_fd_pr__res_high_po w=0.69 l=13.08
+XR5 r4  r5  vss sky130_fd_pr__res_high_po w=0.69 l=13.08
+XR6 r5  r6  vss sky130_fd_pr__res_high_po w=0.69 l=13.08
+XR7 r6  r7  vss sky130_fd_pr__res_high_po w=0.69 l=13.08
+XR8 r7  ve2 vss sky130_fd_pr__res_high_po w=0.69 l=13.08
+Im ve2 vss {im0}
+Rg vg vss 1meg
+Rd nd vss 1meg
+Rk park vss 1meg
+Rn nbias vss 1meg
+Rc vcas vss 1meg
+Rpd pd vss 1meg
+Rpb pdb vss 1meg
+Rnr nrun vss 1meg
+Rbo boost vss 1meg
+Rio1 iout1 vss 1meg
+Rio2 iout2 vss 1meg
+Rio3 iout3 vss 1meg
+Rio4 iout4 vss 1meg
+Rio5 iout5 vss 1meg
+Rio6 iout6 vss 1meg
+Rio7 iout7 vss 1meg
+Rio8 iout8 vss 1meg
+.ends vbr_bias
+.subckt vbr_ready vdd vss vld nbias nrun pd ready
+Rr ready vss 1meg
+.ends vbr_ready
+.subckt vbr_tmux vdd vss tsel0 tsel1 tsel2 tsel3 pd pdb vcas cgc
++ cgn1 cgn2 cgn3 cgn4 cgn5 cgn6 cgn7 cgn8
++ cgt1 cgt2 cgt3 cgt4 cgt5 cgt6 cgt7 cgt8
++ icopy tbus1 tbus2 tbus3 tbus4 tbus5 tbus6 tbus7 tbus8 itest
+Ri itest vss 1g
+.ends vbr_tmux
+.subckt vbr_top vdd vss en tsel0 tsel1 tsel2 tsel3 ready
++ iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8 itest
+Xbias vdd vss en va vb vo nbias vcas pd pdb nrun boost icopy cgc
++ iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8
++ tbus1 tbus2 tbus3 tbus4 tbus5 tbus6 tbus7 tbus8
++ cgn1 cgn2 cgn3 cgn4 cgn5 cgn6 cgn7 cgn8
++ cgt1 cgt2 cgt3 cgt4 cgt5 cgt6 cgt7 cgt8 vbr_bias
+Xota vdd vss va vb vo vld nbias boost pd pdb vbr_ota
+Xready vdd vss vld nbias nrun pd ready vbr_ready
+Xtmux vdd vss tsel0 tsel1 tsel2 tsel3 pd pdb vcas cgc
++ cgn1 cgn2 cgn3 cgn4 cgn5 cgn6 cgn7 cgn8
++ cgt1 cgt2 cgt3 cgt4 cgt5 cgt6 cgt7 cgt8
++ icopy tbus1 tbus2 tbus3 tbus4 tbus5 tbus6 tbus7 tbus8 itest vbr_tmux
+.ends vbr_top

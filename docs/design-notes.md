@@ -1,0 +1,137 @@
+# vasbiasref: design notes
+
+Each design failure met, with its cause and its fix, newest last. Figures name the run that
+gave them; "scratch" runs are ngspice runs of the schematic outside signoff, kept out of the
+repository.
+
+## 1. The PNP subcircuit ignores `mult` (core)
+- Seen: a first core with Q2 written as one pnp_05v5_W3p40L3p40 with mult=8 gave va - ve2 = 0
+  at 1 uA (scratch tt run of the core fed with ideal 1 uA sources).
+- Cause: the kit's pnp_05v5 subcircuit has no area term that mult reaches.
+- Fix: Q2 is eight instances, which also gives each its own mismatch draw. delta-VBE is then
+  54.4 mV at 1.00 uA, 27 C.
+
+## 2. Zero state through the cascode bias (mirror)
+- Seen: with the scratch kick released, the loop stayed at 0.1 nA, vcas at 1.0 V (scratch tt
+  run of core, mirror and OTA with a behavioural kick).
+- Cause: the cascode bias is a pfet diode from vdd fed from the NMOS bias line. At zero current
+  that diode still lifts vcas to vdd - |Vth| within nanoseconds, every cascode is then nearly off,
+  and the kick cannot raise the current (the review's finding 1, in another form).
+- Fix: `park` (power-down or not running) holds vcas at vss and opens the diode's supply switch,
+  so every cascode conducts until the loop runs.
+
+## 3. Supply rejection of the first loop: 4.8 % (loop)
+- Seen: the plan's loop (OTA output on the gate of an nfet Mn, Miller capacitor to vg) moved the
+  master current by 4.8 % from 1.62 to 1.98 V (scratch tt runs at three supplies, 80 us each),
+  against a 1.5 % limit. Longer input pair and load (W20 L4 / W4 L8, then W40 L8 / W8 L20)
+  left it at 3.7 % and 4.8 %.
+- Cause: the 5T OTA's systematic offset. Its diode side sits at vdd - VSG(load) and follows the
+  supply; its output sits at VGS(Mn) and does not. DIBL of the pair and channel-length modulation
+  of the load turn that difference into 1.8 mV of offset per 0.18 V, and 1 mV of offset is 1.8 %
+  of the 54 mV across R.
+- Fix: the OTA drives a pfet_01v8_lvt, Mp, of the load's type, whose current an nfet mirror
+  (Mnd, Mn) takes into the reference diode. Both OTA drains then sit one lvt VSG below vdd at
+  every supply and corner. Master change: 0.12 % over 1.62 to 1.98 V (same scratch run).
+  Polarity changes with it: a current below final now lowers vo.
+
+## 4. Phase margin of the reworked loop (loop)
+- Seen: 55 degrees at 0.42 MHz with a 20 x 30 um Cc, and the phase falling by 80 degrees between
+  0.3 and 1 MHz (scratch loop-gain runs at tt, loop broken at Mp's gate).
+- Cause: two poles near 1 to 3 MHz: the reference diode at vg (13 unit gates on 6 uS) and the OTA's
+  mirror pole at vld (a W4 L8 lvt load).
+- Fix: the reference diode carries 2 I (two units, Mn twice Mnd), the OTA load is W2 L4, the pair
+  W10 L2, and the bias and sense units are a quarter of the area: 0.60 to 0.67 MHz and 61 to 62
+  degrees at tt, ss and ff with a 12 x 30 um Cc. The loop bench measures it with Tian's method.
+- Still short of the budget: with the start-up and ready in place (Cc 12 x 36 um, four ready
+  copies on vld) the loop bench reads 52.5 (ff_hot) to 56.0 degrees (ss_cold): the 45-degree row
+  is met, the plan's 60-degree budget is not.
+
+## 5. Slow slewing of the OTA output at wake-up (loop, start-up)
+- Seen: with a behavioural 0.6 uA injector and no other help, the loop reached final only about
+  10 us after en (scratch tt run); with a behavioural kick of 1.4 us the loop fell back to 1.3 nA
+  at ss_cold (outputs, testpin and loop benches with the test stubs).
+- Cause: vo sits at vdd in power-down and must fall by VSG(Mp), 0.55 to 0.85 V, on about 1 pF,
+  driven by a 0.5 I tail whose input is at most ln 8 kT/q apart; the tail collapses with the loop.
+- Fix: the kick line (vbr_start) also drives a boost tail in the OTA, and both fade as Mp conducts
+  (note 7).
+
+## 6. The start-up's steal device was too weak (start-up)
+- Seen: ff_cold stuck at 0.72 uA with the injector still on (startup_pct 101 %, wake bench).
+- Cause: the steal device (gate nd), W1.85 L0.5, carried 1.1x Mnd, not the 3.7x meant: short
+  devices have a higher threshold here. With injector x steal under 2 the loop has a stable point
+  with the injector on.
+- Fix: steal W8 L1 (5.7x Mnd, measured), injector half the kick diode: 2.9, no such point.
+
+## 7. Boost overshoot (start-up, OTA)
+- Seen: a fixed boost tail of 6x the kick slewed vo at 5 V/us past Mp's threshold: peak 4.2x final
+  at tt (wake bench).
+- Fix: the boost tail is a 1.5x copy of the kick line, which the steal collapses as Mp conducts:
+  peak 1.05 to 1.15 over the corners.
+
+## 8. vg pre-charge too small (start-up)
+- Seen: an 8 x 8 um pre-charge capacitor left about 1 us of vg's discharge to the injector alone.
+- Fix: 22 x 22 um MIM: vg lands just above its working point at each corner (0.52 / 0.68 /
+  0.88 V against 0.28 / 0.50 / 0.74 V at ss_cold / tt / ff_hot).
+
+## 9. Ready set at 27 to 57 % of final (ready)
+- Seen: ready rose early in the wake bench.
+- Cause: the boost current made the comparator read "above the window", and after nrun fell its
+  nodes swept down through the window.
+- Fix: running is declared only once the kick line has collapsed; the comparator nodes are held
+  low while nrun is high; the window must hold for about 0.2 us before it sets the store.
+
+## 10. The 2x copy in another model bin (ready)
+- Seen: a single W4 device as the 2x copy of L1 (W2) read 7.5 % low.
+- Cause: W4 and W2 fall in different model bins of the kit.
+- Fix: two W2 L4 devices.
+
+## 11. Tail copies at another drain voltage (ready)
+- Seen: 2 I(copy of L1) / I(copy of tail) at the settled point ran 0.90 (ss_hot) to 1.01 (ff_cold);
+  with a +-4 % window ready never rose at ss_hot.
+- Cause: the OTA's tail sits at 0.13 V at ss_hot, its copies at 0.5 to 0.7 V.
+- Partial fix: the window is -9.5 / +1 %, placed for those offsets. Under mismatch it fails
+  (note 15).
+
+## 12. Ready high at low supply (ready, start-up)
+- Seen: a supply ramp with the ready store forced to 1: nrun was 0.4 V at vdd 0.95 V and ready
+  reached 0.97 V (startup bench).
+- Fix: a strong pull-up on nrun against two stacked pull-downs, and ready = NOR(not q, nrun).
+
+## 13. Ready before the outputs on a slow supply ramp (start-up)
+- Seen: with the supply and en ramped together over 100 us, ready rose at vdd = 1.33 V while
+  the outputs were still under 90 % of final: margins -90 ns at tt, -329 ns at ss_hot (startup
+  bench, case ramp100_q1).
+- Cause: at that supply the mirror has no headroom (vg near 0.03 V, Mn in triode), so the
+  current is set by the supply, not by the loop, while the OTA already reads balanced.
+- Fix: XRG in vbr_start, a half copy of Mnd on the sense node: when Mn leaves saturation the OTA
+  drives nd up, XRG outgrows the sense current and the block reads "not running" until the
+  mirror regulates. Margins now 486 ns to 5.4 us over the corners (startup bench).
+
+## 14. A code change of the test mux kicks vcas (mux; test mode only)
+- Seen: outputs and master move by up to 5 % at ss_cold (1.4 % tt, 0.6 % ff_hot) for about 1 us
+  after a code change (testpin runs).
+- Cause: two cascode gates (about 0.12 pC each) swing from vdd to vcas, which has about 1 pF
+  and is fed through XMB.
+- Not fixed: static figures are unaffected and the testpin bench reads 1.5 us after each change.
+  A gate could be pulsed to vss before it joins vcas, or vcas made stiffer.
+
+## 15. Ready fails under mismatch (ready; open)
+- Seen: ready never rises in 3 of 30 fixed-seed samples at tt and 10 of 30 at ss_cold
+  (signoff run, row ready_order_mc).
+- Cause: the OTA load's and the copies' mismatch (about 4.6 % of the tail) against a 10.5 % wide
+  window; the input pair's offset cancels, the load's does not.
+- Not fixed after three attempts (docs/attempts/ready_mc_1.md to _3.md); open in signoff/pending.
+
+## 16. The loop bench (bench)
+- Seen: a voltage injection alone at vo read 82.5 degrees and 0.59 MHz at tt, against 67.9 and
+  0.49 MHz with Tian's method, on the first cut of the loop.
+- Cause: Mp's gate loads the break point with a capacitance comparable to Cc.
+- Fix: Tian's double injection; the AC operating point is also checked against the transient's
+  running point (the solver found the running point even for a macro that never started).
+
+## 17. Measurement details (benches)
+- supply.sp at 3.6 mV/us read 0.02 to 0.03 % high (the loop lagged the ramp): the rate was halved,
+  and the bench prints lag_pct (up and down ramps compared at equal supply).
+- mismatch.sp: ngspice's control language has no sum(); the first version's run was voided.
+- An ngspice quirk met in the bench tests' stand-in: a B-source comparison `{kb} == 3` of a
+  parameter was false for 3 and 7 and true for 1, 2, 5, 8; the stand-in compares with a tolerance.
