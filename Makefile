@@ -23,7 +23,7 @@ signoff:
 	  log=build/signoff-$$(basename $$config .toml).log; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) 2>&1 | tee $$log; \
-	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "signoff verdict: $$(tail -n 1 $$log)"; exit 1; }; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "signoff verdict: $$(tail -n 1 $$log)"; exit 1; }; \
 	done
 
 own-tests:

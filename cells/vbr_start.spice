@@ -77,11 +77,13 @@ XINJ vg boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 * injector's current) while the kick line is up, so the injector alone never reads as
 * running; zero once the kick line has collapsed.
 XFL isense boost vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* XRG: regulation check, a half copy of Mnd (gate nd) on the sense node. In regulation Mnd
-* carries about 0.94 I and this copy 0.47 I, well under the sense copy (about 1.3 I). When the
-* supply is too low for the mirror (vg near vss, Mn in triode), the OTA drives nd far up,
-* this copy outgrows the sense current and the block reads "not running" (slow supply ramp).
-XRG isense nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XRG: regulation check, a 0.75x copy of Mnd (gate nd) on the sense node. In regulation Mnd
+* carries about 0.94 I and this copy 0.7 I, under the sense copy (about 1.3 I). When the supply
+* is too low for the mirror (vg near vss, Mn in triode), the OTA drives nd up, this copy
+* outgrows the sense current and the block reads "not running" until the mirror regulates
+* (slow supply ramp, startup bench). A half copy (W 1) tripped too late at tt: ready pulsed
+* high for 60 ns with the outputs at 89.9 % (docs/design-notes.md, note 13).
+XRG isense nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * XSR: isense to vss in power-down (the sense copy is off then, and the floor too).
 XSR isense pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Schmitt inverter on isense (L 1: the node is slow; the hysteresis stops chatter).

@@ -103,9 +103,14 @@ repository.
   bench, case ramp100_q1).
 - Cause: at that supply the mirror has no headroom (vg near 0.03 V, Mn in triode), so the
   current is set by the supply, not by the loop, while the OTA already reads balanced.
-- Fix: XRG in vbr_start, a half copy of Mnd on the sense node: when Mn leaves saturation the OTA
+- Fix: XRG in vbr_start, a copy of Mnd on the sense node: when Mn leaves saturation the OTA
   drives nd up, XRG outgrows the sense current and the block reads "not running" until the
-  mirror regulates. Margins now 486 ns to 5.4 us over the corners (startup bench).
+  mirror regulates.
+- A half copy (W1 L2) was not enough: in the CI run of the first commit the case read a margin of
+  exactly 0 ns at tt. A scratch rerun showed ready high for 60 ns at vdd 1.32 V with the outputs
+  at 89.9 % of final: the check tripped only after the comparator had set the store. XRG is now
+  a 0.75x copy (W1.5 L2): case margins 0.56 us (ff_cold) to 6.7 us (ss_hot), and the wake bench
+  unchanged at every corner (startup and wake benches, five corners).
 
 ## 14. A code change of the test mux kicks vcas (mux; test mode only)
 - Seen: outputs and master move by up to 5 % at ss_cold (1.4 % tt, 0.6 % ff_hot) for about 1 us
@@ -116,7 +121,7 @@ repository.
   A gate could be pulsed to vss before it joins vcas, or vcas made stiffer.
 
 ## 15. Ready fails under mismatch (ready; open)
-- Seen: ready never rises in 3 of 30 fixed-seed samples at tt and 10 of 30 at ss_cold
+- Seen: ready never rises in 3 of 30 fixed-seed samples at tt and 11 of 30 at ss_cold
   (signoff run, row ready_order_mc).
 - Cause: the OTA load's and the copies' mismatch (about 4.6 % of the tail) against a 10.5 % wide
   window; the input pair's offset cancels, the load's does not.
@@ -135,3 +140,12 @@ repository.
 - mismatch.sp: ngspice's control language has no sum(); the first version's run was voided.
 - An ngspice quirk met in the bench tests' stand-in: a B-source comparison `{kb} == 3` of a
   parameter was false for 3 and 7 and true for 1, 2, 5, 8; the stand-in compares with a tolerance.
+
+## 18. Active current above the plan's budget (all blocks; within the limit)
+- Seen: 10.5 uA at tt (active bench) against the plan's 5.6 uA budget; the limit is 12 uA.
+- Cause: split at tt (scratch deck feeding each leaf from its own ammeter, not committed): mirror
+  8.0 uA without the outputs (reference diode 2.0, core 2.0, bias line 1.3, cascode bias 1.3,
+  Mp branch 0.9, start-up sense 0.5), start-up 0.9 (the kick line's bounded pull-up stays on
+  while the loop runs, into the steal device), ready 1.1, OTA 0.55.
+- Not changed: 1.5 uA of margin to the limit. The kick line's standing current and the 2 I
+  reference diode are the first places to save.
