@@ -38,14 +38,14 @@ drawn) + `vbr_ota` + `vbr_ready` + `vbr_tmux`. The ports are as in the architect
 
 ## Results
 
-All figures are from one run of `signoff run signoff/vbr.toml` (through `.ci/run` on a clean clone)
-on 2026-12-25; the run leaves its tables in `build/signoff/vbr/spec/`. They come from the transistor schematic of every block (kind models).
+All figures are from one run of `signoff run signoff/vbr.toml`, made by `.ci/run` on a clean clone
+of commit 10ce0ac on 2026-12-25; the run leaves its tables in `build/signoff/vbr/spec/`. They come from the transistor schematic of every block (kind models).
 Nothing is drawn or extracted yet, and no figure comes from a model. "Worst" is the worst corner
 of tt, ss_cold, ss_hot, ff_cold and ff_hot that the row names.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| wake-up, en to every output within 2 % and ready high | <= 5 us | 2.54 us | 3.90 us (ss_hot) | met |
+| wake-up, en to every output within 2 % and ready high | <= 5 us | 2.52 us | 3.87 us (ss_hot) | met |
 | ready's first rise after every output is at 90 % | >= 0 ns | 454 ns | 454 ns (tt) | met |
 | outputs against the master, loads at 0.3 V / 1.0 V | <= 2 % | 0.0073 / 0.0084 % | 0.028 % (ss_hot, 1.0 V) | met |
 | master current at 27 C | 0.97 to 1.03 uA | 1.000 uA | (tt only) | met |
@@ -54,10 +54,10 @@ of tt, ss_cold, ss_hot, ff_cold and ff_hot that the row names.
 | start-up current after wake-up | <= 2 % | 4e-6 % | 0.001 % (ff_hot) | met |
 | output mismatch sigma, mean of 30 samples | <= 1.5 % | 1.09 % | (tt only) | met |
 | power-down current | <= 100 nA | | 20.2 nA (ff_hot only) | met |
-| active current, outputs excluded | <= 12 uA | 10.5 uA | (tt only) | met |
+| active current, outputs excluded | <= 12 uA | 10.8 uA | (tt only) | met |
 | loop phase margin (Tian) | >= 45 deg | 53.2 deg | 52.5 deg (ff_hot) | met |
-| start-up from zero, worst of seven cases | <= 5 us | 2.73 us | 3.92 us (ss_hot) | met |
-| wake-up within 2 us (stretch) | <= 2 us | 2.54 us | 3.90 us (ss_hot) | missed |
+| start-up from zero, worst of seven cases | <= 5 us | 2.71 us | 3.89 us (ss_hot) | met |
+| wake-up within 2 us (stretch) | <= 2 us | 2.52 us | 3.87 us (ss_hot) | missed |
 | core delta-VBE against (kT/q) ln 8, -40 to 125 C (stretch) | <= 2 % | 1.19 % | 1.35 % (ss_cold, 125 C) | met |
 | ready under mismatch, 30 samples at tt and ss_cold (project row) | every sample >= 0 ns | 3 of 30 never ready | 11 of 30 (ss_cold) | open |
 | model, self-test, flow rows | | | | not built |

@@ -142,10 +142,11 @@ repository.
   parameter was false for 3 and 7 and true for 1, 2, 5, 8; the stand-in compares with a tolerance.
 
 ## 18. Active current above the plan's budget (all blocks; within the limit)
-- Seen: 10.5 uA at tt (active bench) against the plan's 5.6 uA budget; the limit is 12 uA.
+- Seen: 10.8 uA at tt (active bench) against the plan's 5.6 uA budget; the limit is 12 uA.
 - Cause: split at tt (scratch deck feeding each leaf from its own ammeter, not committed): mirror
   8.0 uA without the outputs (reference diode 2.0, core 2.0, bias line 1.3, cascode bias 1.3,
   Mp branch 0.9, start-up sense 0.5), start-up 0.9 (the kick line's bounded pull-up stays on
   while the loop runs, into the steal device), ready 1.1, OTA 0.55.
-- Not changed: 1.5 uA of margin to the limit. The kick line's standing current and the 2 I
+- Not changed: 1.2 uA of margin to the limit (the split above is from before XRG grew to 0.75x,
+  which added 0.3 uA). The kick line's standing current and the 2 I
   reference diode are the first places to save.

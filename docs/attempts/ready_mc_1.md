@@ -10,8 +10,8 @@ clear-dominant store. The OTA load is pfet_01v8_lvt W2 L4.
 
 Runs: `signoff run signoff/vbr.toml` (schematic, through .ci/run on a clean clone). ready never
 rose in 3 of 30 samples at tt and 11 of 30 at ss_cold; where it rose it was never early (least
-margin 340 ns at tt, 418 ns at ss_cold); trip sigma 1.13 % of final over the 27 samples at tt
-that rose, at a mean of 106.9 %. (A first run before the wire loads of vbr_start and vbr_ready
+margin 340 ns at tt, 412 ns at ss_cold); trip sigma 1.15 % of final over the 27 samples at tt
+that rose, at a mean of 107.1 %. (A first run before the wire loads of vbr_start and vbr_ready
 were added: 3 and 10 samples, trip sigma 1.8 %.)
 
 A scratch run of the comparator's currents at the settled point (30 samples, tt) gave sigma of
