@@ -3,19 +3,19 @@
 Design-review finding 11: the no-start-up fault (tests/faults/no_startup.patch) planted in
 a copy, every bench once at tt on the schematic (mismatch with 2 samples). Each bench must
 give no value for the figures that its rows judge. Run on 2026-12-25 from
-commit none.
+commit fb41de5 with uncommitted changes.
 
 | bench | master_ua read | judged figures | result |
 |---|---|---|---|
-| wake | 3.7878e-06 | wake_us=none ready_margin_ns=none startup_pct=none trip_pct=none | PASS |
-| outputs | 3.7872e-06 | err_pct=none | PASS |
-| supply | 3.7906e-06 | master_change_pct=none | PASS |
-| testpin | 3.7887e-06 | err_pct=none | PASS |
-| mismatch | 3.7799e-06..3.8111e-06(sigma 2.21e-08) | out_sigma_pct=none | PASS |
-| pd | 3.788e-06 | idd_na=none | PASS |
-| active | 3.788e-06 | idd_ua=none | PASS |
-| loop | 3.7902e-06 | pm_deg=none | PASS |
-| startup | 3.7868e-06 | worst_us=none | PASS |
-| dvbe | 3.3231e-06 | err_pct=none | PASS |
+| wake | 3.7834e-06 | wake_us=none ready_margin_ns=none startup_pct=none trip_pct=none | PASS |
+| outputs | 3.7835e-06 | err_pct=none | PASS |
+| supply | 3.7835e-06 | master_change_pct=none | PASS |
+| testpin | 3.782e-06 | err_pct=none | PASS |
+| mismatch | 3.7759e-06..3.807e-06(sigma 2.2e-08) | out_sigma_pct=none | PASS |
+| pd | 3.7836e-06 | idd_na=none | PASS |
+| active | 3.7836e-06 | idd_ua=none | PASS |
+| loop | 3.7836e-06 | pm_deg=none | PASS |
+| startup | 3.7822e-06 | worst_us=none | PASS |
+| dvbe | 3.3218e-06 | err_pct=none | PASS |
 
 Every bench gave no value: PASS.
