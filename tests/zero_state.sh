@@ -8,6 +8,9 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
 work=build/zero-state
+# The commit, and whether the working tree differs from it, before this run writes anything.
+commit=$(git rev-parse --short HEAD 2>/dev/null || echo none)
+changed=$(git status --porcelain 2>/dev/null | grep -v ' docs/zero-state.md$' | awk '{print $2}' | tr '\n' ' ' || true)
 rm -rf "$work"; mkdir -p "$work/proj"
 # The working tree as it is (sources and uncommitted changes), less build/ and .git.
 rsync -a --exclude /build --exclude /.git ./ "$work/proj/"
@@ -57,7 +60,7 @@ done
   echo "Design-review finding 11: the no-start-up fault (tests/faults/no_startup.patch) planted in"
   echo "a copy, every bench once at tt on the schematic (mismatch with 2 samples). Each bench must"
   echo "give no value for the figures that its rows judge. Run on $(date -u +%Y-%m-%d) from"
-  echo "commit $(git rev-parse --short HEAD 2>/dev/null || echo none)$(git diff --quiet 2>/dev/null || echo ' with uncommitted changes')."
+  echo "commit $commit$([ -n "$changed" ] && echo " with uncommitted changes in: ${changed% }")."
   echo
   echo "| bench | master_ua read | judged figures | result |"
   echo "|---|---|---|---|"
