@@ -3,7 +3,7 @@
 Design-review finding 11: the no-start-up fault (tests/faults/no_startup.patch) planted in
 a copy, every bench once at tt on the schematic (mismatch with 2 samples). Each bench must
 give no value for the figures that its rows judge. Run on 2026-12-25 from
-commit fb41de5 with uncommitted changes.
+commit 2fef99b.
 
 | bench | master_ua read | judged figures | result |
 |---|---|---|---|
