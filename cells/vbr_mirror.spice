@@ -71,19 +71,24 @@ XCN8 iout8 cgn8 s8 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps
 XCT8 tbus8 cgt8 s8 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * Cascode bias: XMB, a pfet diode from vdd (through the switch XSB) carrying I from XNB on
 * the bias line: vcas = vdd - VSG(XMB). W/L half the unit's, so VSG(XMB) exceeds the
-* cascode's VSG by the unit's saturation voltage and some margin.
+* cascode's VSG by the unit's saturation voltage and some margin (unit VSD 0.27 V at ff_cold to
+* 0.48 V at ss_hot, scratch runs). XNB has the bias diode's size (W4 L4): 1:1, I.
+* XSB: W1 L0.5, a switch in triode carrying I: a few mV of drop; off while park is high.
 XSB xb park vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB vcas vcas xb vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB vcas nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * park (power-down or not running): vcas to vss and XMB cut off, so that every cascode
-* conducts while the loop starts (design review, finding 1).
+* conducts while the loop starts (design review, finding 1). Minimum width, L 1: it only has
+* to discharge vcas (about 1 pF with the cascode gates) within the power-down, and L 1 keeps
+* its leakage at ff_hot in the pA range.
 XPK vcas park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Power-down: vg to vdd (every unit off), the bias line to vss.
+* Power-down: vg to vdd (every unit off), the bias line to vss. Minimum width, L 1, as XPK:
+* static clamps, whose only costs are their leakage when off and their gate load on pd/pdb.
 XPU vg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPN nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * nd to vss in power-down: Mn off, so that Mp's leakage is not copied twice into vg's pull-up
 * (power-down current of the macro at ff_hot 13.7 -> 6.8 nA, split runs of the first cut), and
-* vbr_start's steal device (gate nd) starts from zero after a short power-down.
+* vbr_start's steal device (gate nd) starts from zero after a short power-down. Size as XPK.
 XPD nd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Estimated wire loads (estimates, until drawn): vg and vcas run along the whole mirror row.
 Cwg vg vss 40f

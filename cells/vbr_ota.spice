@@ -32,7 +32,8 @@ XTB tail boost vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 p
 * ss_cold; 0.9 pF gives 1.14x. Loop bench with 0.9 pF and ready's copies on vld: 52.5 to
 * 56.0 degrees, 0.35 to 0.43 MHz over the corners.
 XCC vo vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=36
-* Power-down: vo to vdd, so that Mp is off.
+* Power-down: vo to vdd, so that Mp is off. Minimum width, L 1: a static clamp (Cc, 0.9 pF,
+* charges within the power-down); L 1 keeps its leakage into vo small at ff_hot.
 XPU vo pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Estimated wire loads (estimates, until drawn).
 Cwo vo vss 10f
