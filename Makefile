@@ -7,13 +7,23 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
+LEAVES := vbr_core vbr_mirror vbr_start
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: wake test signoff own-tests zero-state clean
+.PHONY: wake test signoff own-tests zero-state layout clean
 
 wake:
 	signoff sim signoff/vbr.toml wake --corner tt --samples 0
 
-test: signoff own-tests
+test: layout signoff own-tests
+
+# the drawn leaves of vbr_bias, from their Magic scripts
+layout: $(LEAVES:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -n 30 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; tail -n 30 build/layout/$*.log; exit 1; }
 
 # Every configuration, whole. The verdict is signoff's last line: only SIGNOFF PASS is
 # signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending.

@@ -1,4 +1,3 @@
-* vbr_bias: the core, the mirror and the start-up of vasbiasref, the unit that gets drawn.
 .include vbr_core.spice
 .include vbr_mirror.spice
 .include vbr_start.spice
@@ -14,4 +13,17 @@ Xmirror vdd vss vg vo nd vcas nbias va vb isense icopy cgc
 + cgn1 cgn2 cgn3 cgn4 cgn5 cgn6 cgn7 cgn8
 + cgt1 cgt2 cgt3 cgt4 cgt5 cgt6 cgt7 cgt8 pd pdb park vbr_mirror
 Xstart vdd vss en vg nd isense pd pdb nrun park boost vbr_start
+* wire loads between the leaves (estimates)
+Cwa va vss 20f
+Cwb vb vss 20f
+Cwg vg vss 40f
+Cwc vcas vss 40f
+Cwn nbias vss 20f
+Cwd nd vss 5f
+Cwpd pd vss 30f
+Cwpb pdb vss 30f
+Cwbo boost vss 20f
+Cwis isense vss 10f
+Cwnr nrun vss 15f
+Cwpk park vss 15f
 .ends vbr_bias

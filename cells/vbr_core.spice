@@ -28,8 +28,4 @@ XR5 r4  r5  vss sky130_fd_pr__res_high_po w=0.69 l=13.08
 XR6 r5  r6  vss sky130_fd_pr__res_high_po w=0.69 l=13.08
 XR7 r6  r7  vss sky130_fd_pr__res_high_po w=0.69 l=13.08
 XR8 r7  ve2 vss sky130_fd_pr__res_high_po w=0.69 l=13.08
-* Estimated wire loads (estimates, until the core is drawn): 20 fF on each of va, vb, ve2.
-Cwa va  vss 20f
-Cwb vb  vss 20f
-Cwe ve2 vss 20f
 .ends vbr_core

@@ -90,9 +90,4 @@ XPN nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.4
 * (power-down current of the macro at ff_hot 13.7 -> 6.8 nA, split runs of the first cut), and
 * vbr_start's steal device (gate nd) starts from zero after a short power-down. Size as XPK.
 XPD nd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Estimated wire loads (estimates, until drawn): vg and vcas run along the whole mirror row.
-Cwg vg vss 40f
-Cwc vcas vss 40f
-Cwn nbias vss 20f
-Cwd nd vss 5f
 .ends vbr_mirror

@@ -104,12 +104,4 @@ XR2M r2n run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1
 * park: 2:1 inverter; drives the mirror's vcas clamp and the cut switch of its bias diode.
 XR3P park run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XR3N park run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Estimated wire loads (estimates, until drawn): pd and pdb run to every block, the kick line
-* to the OTA's boost tail, nrun to ready, park along the mirror row.
-Cwpd pd vss 30f
-Cwpb pdb vss 30f
-Cwbo boost vss 20f
-Cwis isense vss 10f
-Cwnr nrun vss 15f
-Cwpk park vss 15f
 .ends vbr_start
