@@ -10,7 +10,8 @@ wake: wake-up of vasbiasref from power-down, en rising with a 1 ns edge
 *   peak_ratio      the largest output current over its own final
 *   trip_pct        the mean of the outputs at ready's first rise, in % of their finals
 * Every figure is none when the master current is below 0.3 uA or ready never rises.
-* The injector current is read as the drain current of vbr_start's XINJ (@-vector).
+* The injector current is read from a replica of vbr_start's XINJ (nfet_01v8 W 1 L 2) whose gate
+* and drain follow the kick line and vg: extraction renumbers the macro's own devices.
 Vdd vdd 0 {vdd}
 Ven enr 0 pwl(0 0 1u 0 1.001u {vdd})
 Vt0 ts0r 0 0
@@ -20,8 +21,13 @@ Vt3 ts3r 0 0
 .param vload=0.6
 .include ../cells/vbr_top.spice
 .include vbr_fixture.inc
+* injector replica
+Brg rg 0 v=v(xdut.boost)
+Brd rdd 0 v=v(xdut.xbias.vg)
+Vri rdd rd 0
+XRI rd rg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .control
-save v(vdd) v(en) v(ready) v(xdut.vb) v(xdut.xbias.ve2) v(rr0) vl1#branch vl2#branch vl3#branch vl4#branch vl5#branch vl6#branch vl7#branch vl8#branch @m.xdut.xbias.xstart.xinj.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(en) v(ready) v(xdut.vb) v(xdut.xbias.ve2) v(rr0) vl1#branch vl2#branch vl3#branch vl4#branch vl5#branch vl6#branch vl7#branch vl8#branch vri#branch
 tran 2n 16u 0 2n
 let big = 1
 let n = length(time)
@@ -36,7 +42,7 @@ let wis = mean(dt*wi)
 let imaster = (v(xdut.vb) - v(xdut.xbias.ve2))*1e-6/v(rr0)
 let y = imaster
 let mu = mean(dt*wf*(y[1,n-1] + y[0,n-2])/2)/wfs
-let y = @m.xdut.xbias.xstart.xinj.msky130_fd_pr__nfet_01v8[id]
+let y = vri#branch
 let iinj = mean(dt*wi*(y[1,n-1] + y[0,n-2])/2)/wis
 * outputs: the current into each next-stage source
 let i1 = vl1#branch

@@ -134,6 +134,23 @@ def tian_expectation(gm, r0, rld, c0, kb, fp2):
     return 180 + math.degrees(cmath.phase(ratio(fu))), fu / 1e6, 20 * math.log10(abs(ratio(1.0)))
 
 
+def nfet_current(vgs, vds, w=1, l=2):
+    """Drain current of a kit nfet_01v8 at tt and 27 C, from an operating point of its own."""
+    with tempfile.TemporaryDirectory(prefix="bt_nfet_") as folder:
+        Path(folder, ".spiceinit").write_text(INIT)
+        Path(folder, "n.sp").write_text(
+            f"nfet\n.lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n"
+            f"Vg g 0 {vgs}\nVd d 0 {vds}\n"
+            f"X1 d g 0 0 sky130_fd_pr__nfet_01v8 w={w} l={l} ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+            ".control\nop\nlet id = -i(vd)\necho \"id = $&id\"\n.endc\n.end\n")
+        done = subprocess.run(["ngspice", "-b", "n.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                              env=os.environ | {"SPICE_USERINIT_DIR": folder, "HOME": folder})
+    match = re.search(r"^id = (\S+)$", done.stdout, re.M)
+    if not match:
+        raise RuntimeError("nfet reference run gave no current")
+    return float(match[1])
+
+
 def rc_times(tau, share):
     """Time after en for an RC with time constant tau to reach a share of its final value."""
     return -tau * math.log(1 - share)
@@ -218,7 +235,9 @@ def cases():
     fall = lambda t1, t2, peak, share: t1 + (t2 - t1) * (peak - share) / (peak - 1) + lag
     # sha: 0 until 1.5 us, up to 1.10 at 2.5 us, down to 1.00 at 3.5 us; ready up 3.0, down 3.2, up 3.6
     t90 = rise(1.5e-6, 2.5e-6, 1.10, 0.9)
-    base = {"mode": 0, "iinj": "2n", "im0": "1u"}
+    # the injector's replica: kick line at 0.45 V, vg at 0.6 V
+    base = {"mode": 0, "vbo": 0.45, "vgf": 0.6, "im0": "1u"}
+    inj_pct = 100 * nfet_current(0.45, 0.6) / 1e-6
     slow = base | {"tb0": "2.0u", "tb1": "3.0u", "tb2": "5.0u", "pb": 1.2, "tr3": "3.4u"}
     # margins: a 2 ns time step in a difference of a few hundred ns
     tol = {"wake_us": 2e-3, "ready_margin_ns": 1e-2, "peak_ratio": 2e-3, "trip_pct": 1e-3, "startup_pct": 1e-3,
@@ -226,7 +245,7 @@ def cases():
     found += [
         Case("wake: ready's last rise ends the wake-up", "wake", "fake_wake.spice", base,
              {"wake_us": (3.6e-6 + 0.5e-9 - ten) * 1e6, "ready_margin_ns": (3.0e-6 + 0.5e-9 - t90) * 1e9,
-              "peak_ratio": 1.10, "trip_pct": 105.0, "startup_pct": 0.2, "master_ua": 1.0}, tol=tol),
+              "peak_ratio": 1.10, "trip_pct": 105.0, "startup_pct": inj_pct, "master_ua": 1.0}, tol=tol),
         Case("wake: a slow output 2 ends the wake-up (worst first)", "wake", "fake_wake.spice", slow | {"kb": 2},
              {"wake_us": (fall(3.0e-6, 5.0e-6, 1.2, 1.02) - ten) * 1e6,
               "ready_margin_ns": (3.0e-6 + 0.5e-9 - rise(2.0e-6, 3.0e-6, 1.2, 0.9)) * 1e9, "peak_ratio": 1.2}, tol=tol),
@@ -239,7 +258,7 @@ def cases():
         Case("wake: master 0.2 uA gives no value", "wake", "fake_wake.spice", base | {"im0": "0.2u"},
              {"wake_us": None, "ready_margin_ns": None, "startup_pct": None}),
         Case("wake: the injector missing must fail", "wake", "fake_wake.spice", base,
-             {"wake_us": (None, 5.0), "startup_pct": (None, 2.0)}, drop=("XINJ dinj",), fails=True),
+             {"wake_us": (None, 5.0), "startup_pct": (None, 2.0)}, drop=("Vbo boost",), fails=True),
     ]
     # startup: outputs follow en through an RC of 0.5 us; ready when x passes 95 % (1 ns edge case)
     tau = 0.5e-6

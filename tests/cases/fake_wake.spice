@@ -5,17 +5,13 @@
 *   sha, shb and ready are piecewise-linear in absolute time (parameters below).
 * startup: output k = im0 (1 + ek_k) x v(x) / vdd, where x follows en through an RC of {tau}
 *   (reset to zero in power-down); ready = x above {rth} of the supply.
-* {mode} = 0 picks the wake waveforms, 1 the startup ones. The injector: vbr_start's XINJ
-* carries exactly {iinj} (an ideal source forces its drain current).
-.param im0=1u iinj=1n kb=0 mode=0 tau=0.5u rth=0.95
+* {mode} = 0 picks the wake waveforms, 1 the startup ones. The injector's replica in the wake
+* bench sees the kick line (boost) at {vbo} and vg at {vgf}.
+.param im0=1u vbo=0 vgf=0.6 kb=0 mode=0 tau=0.5u rth=0.95
 .param ek1=0 ek2=0 ek3=0 ek4=0 ek5=0 ek6=0 ek7=0 ek8=0
 .param ta0=1.5u ta1=2.5u ta2=3.5u pa=1.10
 .param tb0=1.5u tb1=2.5u tb2=3.5u pb=1.10
 .param tr1=3.0u tr2=3.2u tr3=3.6u
-.subckt fstart vdd vss
-Ii vdd dinj {iinj}
-XINJ dinj vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
-.ends fstart
 .subckt fready vdd vss
 Rq q vss 1meg
 Rqb qb vss 1meg
@@ -31,11 +27,12 @@ XR5 r4  r5  vss sky130_fd_pr__res_high_po w=0.69 l=13.08
 XR6 r5  r6  vss sky130_fd_pr__res_high_po w=0.69 l=13.08
 XR7 r6  r7  vss sky130_fd_pr__res_high_po w=0.69 l=13.08
 XR8 r7  ve2 vss sky130_fd_pr__res_high_po w=0.69 l=13.08
-Xstart vdd vss fstart
+Vgf vg vss {vgf}
 .ends fbias
 .subckt vbr_top vdd vss en tsel0 tsel1 tsel2 tsel3 ready
 + iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8 itest
 Xbias vdd vss vb fbias
+Vbo boost vss {vbo}
 Xready vdd vss fready
 Vsa sha vss pwl(0 0 {ta0} 0 {ta1} {pa} {ta2} 1 1 1)
 Vsb shb vss pwl(0 0 {tb0} 0 {tb1} {pb} {tb2} 1 1 1)
