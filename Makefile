@@ -4,13 +4,15 @@
 #                    project's own tests
 #   make zero-state  design-review finding 11: the no-start-up fault planted in a copy, every
 #                    bench at tt; each must give no value (writes docs/zero-state.md)
+#   make crossings   the crossings of the specification's ranges and the supply ramps, outside
+#                    CI (writes docs/crossings.md)
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 LEAVES := vbr_core vbr_mirror vbr_start
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: wake test signoff own-tests zero-state layout clean
+.PHONY: wake test signoff own-tests zero-state crossings layout clean
 
 wake:
 	signoff sim signoff/vbr.toml wake --corner tt --samples 0
@@ -41,6 +43,10 @@ own-tests:
 
 zero-state:
 	bash tests/zero_state.sh
+
+# outside CI: the crossings of the ranges and the supply ramps (writes docs/crossings.md)
+crossings: layout
+	python3 tests/crossings.py
 
 clean:
 	rm -rf build

@@ -8,6 +8,8 @@ startup: start-up of vasbiasref from zero current, worst of seven cases
 *   ramp1_q1   the same with the store starting at 1 (q at the final supply, qb at 0)
 *   ramp100_q1 supply and en ramp from 0 in 100 us; store starts at 1
 *   pd100      en rises (1 ns), 15 us later en falls for 100 ns, then rises again
+* With xramp > 0 (make crossings) only two other cases run, supply and en ramping together in
+* xramp: rampx_q0 and rampx_q1, stores as in ramp1_q0 and ramp1_q1.
 * The event is en at the pin (50 % of the supply) for the edge cases, the second rise
 * for pd100, and the end of the ramp for the supply ramps. final_k is the mean of output
 * k over the last 1 us of the case; case_us_<case> runs from the event to the later of the
@@ -18,12 +20,14 @@ startup: start-up of vasbiasref from zero current, worst of seven cases
 * must not be negative) and must be high at the end; otherwise the case fails and
 * worst_us is none. Any case whose master current is below 0.3 uA makes every figure
 * none.
-.param vs0=0 trmp=1u es0=0 ten=100n tedge=1u tpd=1 epd=0 qic=0 qbic=0
+.param xramp=0 vs0=0 trmp=1u es0=0 ten=100n tedge=1u tpd=1 epd=0 qic=0 qbic=0
 Vdd vdd 0 pwl(0 {vs0} 100n {vs0} {100n+trmp} {vdd})
 Ven enr 0 pwl(0 {es0} {ten} {es0} {ten+tedge} {vdd} {tpd} {vdd} {tpd+1n} {epd} {tpd+101n} {epd} {tpd+102n} {vdd})
 * the final supply, read by the control block (a bench-only reference)
 Vref vref 0 {vdd}
 Rref vref 0 1meg
+Vxr xr 0 {xramp}
+Rxr xr 0 1meg
 Vt0 ts0r 0 0
 Vt1 ts1r 0 0
 Vt2 ts2r 0 0
@@ -33,17 +37,24 @@ Vt3 ts3r 0 0
 .include vbr_fixture.inc
 .ic v(xdut.xready.q)={qic} v(xdut.xready.qb)={qbic}
 .control
-save v(vref) v(vdd) v(en) v(ready) v(xdut.vb) v(xdut.xbias.ve2) v(rr0) vl1#branch vl2#branch vl3#branch vl4#branch vl5#branch vl6#branch vl7#branch vl8#branch
+save v(vref) v(xr) v(vdd) v(en) v(ready) v(xdut.vb) v(xdut.xbias.ve2) v(rr0) vl1#branch vl2#branch vl3#branch vl4#branch vl5#branch vl6#branch vl7#branch vl8#branch
 * the final supply, from an operating point of the bench reference
 * accumulators are variables (set), since each run makes a new plot
 op
 let vfin = v(vref)
 set vfs = "$&vfin"
+let xrv = v(xr)
+set xrs = "$&xrv"
+set klist = ( 1 2 3 4 5 6 7 )
+if xrv > 0
+  set klist = ( 8 9 )
+end
 set allok = 1
 set worst = 0
 set mumin = 1
-foreach k 1 2 3 4 5 6 7
-  * cases by number: 1 en1_q0, 2 en1_q1, 3 en100_q1, 4 ramp1_q0, 5 ramp1_q1, 6 ramp100_q1, 7 pd100
+foreach k $klist
+  * cases by number: 1 en1_q0, 2 en1_q1, 3 en100_q1, 4 ramp1_q0, 5 ramp1_q1, 6 ramp100_q1, 7 pd100,
+  * 8 rampx_q0, 9 rampx_q1
   set case = en1_q0
   * defaults: constant supply, en from 0 at 1 us with a 1 ns edge, no power-down pulse
   set tstop = 16e-6
@@ -99,6 +110,23 @@ foreach k 1 2 3 4 5 6 7
     set qbv = 0
     set tstop = 116e-6
     set tstep = 10e-9
+  end
+  if $k > 7
+    set case = rampx_q0
+    set vsv = 0
+    set trv = $xrs
+    set tenv = 100e-9
+    set tedv = $xrs
+    set uic = uic
+    let tsx = $xrs + 16e-6
+    set tstop = "$&tsx"
+    let tpx = 2e-9 + $xrs/1e4
+    set tstep = "$&tpx"
+  end
+  if $k = 9
+    set case = rampx_q1
+    set qv = 1
+    set qbv = 0
   end
   if $k = 7
     set case = pd100
