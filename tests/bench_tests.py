@@ -44,6 +44,9 @@ def deck(bench, fake, params, temp=27):
             line = f".include {ROOT / 'benches' / 'vbr_fixture.inc'}"
         body.append(line)
     text = "\n".join(body)
+    if ".include fake.spice" not in text:
+        # a block bench: signoff supplies the block, so the stand-in comes first
+        text = ".include fake.spice\n" + text
     extra = "\n".join(f".param {name}={value}" for name, value in params.items())
     # as signoff gives it: the models, the temperature and the supply parameter
     head = f"{lines[0]}\n.lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp {temp}\n.param vdd=1.8\n"
@@ -227,6 +230,23 @@ def cases():
         Case("dvbe: -1.5 % at -40 C", "dvbe", "fake_top.spice", {"derr": -0.015}, {"err_pct": 1.5, "temp_c": -40}, temp=-40),
         Case("dvbe: +0.5 % at 125 C", "dvbe", "fake_top.spice", {"derr": 0.005}, {"err_pct": 0.5, "temp_c": 125}, temp=125),
         Case("dvbe: master 0.2 uA gives no value", "dvbe", "fake_top.spice", {"im0": "0.2u"}, {"err_pct": None}),
+    ]
+    # vbr_core's own bench on a resistor stand-in: va 500k to vss; vb 50k to ve2, ve2 450k to vss.
+    # Each branch takes iin plus (vdd - v) / 100 Mohm from its source.
+    def core_answer(iin, temp):
+        ia = (iin + 1.8 / 100e6) / (1 + 500e3 / 100e6)
+        dvbe = ia * 500e3 - ia * 450e3
+        ideal = 8.617333e-5 * (temp + 273.15) * math.log(8)
+        return {"ia_ua": ia * 1e6, "dvbe_mv": dvbe * 1e3, "r_kohm": 50.0, "err_pct": 100 * abs(dvbe / ideal - 1),
+                "temp_c": temp}
+    found += [
+        Case("core dvbe: resistor stand-in at 27 C", "vbr_core_dvbe", "fake_core.spice", {}, core_answer(1e-6, 27)),
+        Case("core dvbe: 2 uA at -40 C (temperature and a factor of 2)", "vbr_core_dvbe", "fake_core.spice",
+             {"iin": "2u"}, core_answer(2e-6, -40), temp=-40),
+        Case("core dvbe: no current gives no value", "vbr_core_dvbe", "fake_core.spice", {"iin": 0},
+             {"err_pct": None}),
+        Case("core dvbe: ve2 left open must fail", "vbr_core_dvbe", "fake_core.spice", {},
+             {"err_pct": (None, 2.0)}, drop=("R3 ve2",), fails=True),
     ]
     # wake: en reaches half the supply at the pin at about 1.0005 us (1 ns edge, 1 kohm, 10 fF);
     # each output's current reaches its next stage through 10 kohm and 0.5 pF, 5 ns later
