@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 LEAVES := vbr_core vbr_mirror vbr_start
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: wake test signoff own-tests zero-state crossings layout clean
+.PHONY: wake test signoff own-tests zero-state crossings layout layout-png clean
 
 wake:
 	signoff sim signoff/vbr.toml wake --corner tt --samples 0
@@ -26,6 +26,10 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -n 30 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -n 30 build/layout/$*.log; exit 1; }
+
+# the layout pictures in docs/ (generated; committed)
+layout-png: layout
+	for leaf in $(LEAVES); do $${PYTHON_EXE:-python3} layout/png.py build/layout/$$leaf.gds docs/$$leaf-layout.png || exit 1; done
 
 # Every configuration, whole. The verdict is signoff's last line: only SIGNOFF PASS is
 # signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending.

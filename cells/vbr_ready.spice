@@ -71,6 +71,8 @@ XO2P o2 rq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.2
 XO2Q ready nrun o2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XO2N ready rq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XO2M ready nrun vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* nrun lifted with a fast supply ramp, before the pfets conduct (fs, -40 C): 6 x 6 um, 70 fF
+XCN vdd nrun sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * Estimated wire loads (estimates, until drawn): the comparator nodes and the output.
 Cwa a vss 5f
 Cwb b vss 5f
