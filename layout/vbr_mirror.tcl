@@ -46,6 +46,7 @@ set ycs [expr {$yc+4.8}]
 set ycd [expr {$yc-4.8}]
 set ycg [expr {$yc-5.32}]
 set ybot -22
+set xe -36.3      ;# left edge, for the ports of the small parts
 
 # unit row: dummy, U1 U3 U5 U7, R1 A C B R2, U8 U6 U4 U2, dummy
 set units {D U1 U3 U5 U7 R1 A C B R2 U8 U6 U4 U2 D}
@@ -132,8 +133,8 @@ foreach {xc xt xu} {-2 -2.645 -3.145 114 114.645 115.145} {
   v12 $xt $ycs
   path m3 0.4 [list $xu 0 $xu $ycs $xt $ycs]
 }
-path m3 0.4 [list -22.355 $ycg 110 $ycg]
-lab vcas m3 45 $ycg
+path m3 0.4 [list $xe $ycg 110 $ycg]
+lab vcas m3 -36.2 $ycg
 
 # small pfets: Mp, the pd pull-up, the cascode bias switch and diode
 dev XMP pfet_01v8_lvt -31 -3 w 8 l 8 topc 0 botc 1
@@ -147,13 +148,15 @@ foreach {x l y} {-31 8 -3 -22 1 0.79 -17.5 0.5 0.5} {
 v1 -26.855 -3
 path m2 0.3 {-26.855 -3 -26.855 -9}
 r m2 -27.005 -9.2 -26.3 -8.8
-r m1 -30 -7.435 -28 -7.205
-lab vo m1 -29 -7.32
+v1 -31 -7.32
+path m2 0.3 [list -31 -7.32 $xe -7.32]
+lab vo m2 -36.2 -7.32
 v1 -21.355 0.79
 path m2 0.3 [list -21.355 0.79 -21.355 $yg]
 v1 -21.355 $yg
-r m1 -22.4 0.145 -21.6 0.375
-lab pdb m1 -22 0.26
+v1 -22 0.26
+path m2 0.3 [list -22 0.26 $xe 0.26]
+lab pdb m2 -36.2 0.26
 v1 -17.6 -0.32
 path m2 0.3 {-17.6 -0.32 -17.6 -10}
 v2 -17.6 -10
@@ -189,34 +192,34 @@ foreach {inst t yt} {XPD g -11 XPD d -9 XMD d -9 XMN g -9 XMN d -1.32 XPK g -10 
   if {$yt == $yg} { v1 $xp $yt } else { v2 $xp $yt }
 }
 # tracks
-path m3 0.3 {-32.355 -9 -26.5 -9}
-lab nd m3 -30 -9
-path m3 0.3 {-23 -10 -17.6 -10}
-lab park m3 -20 -10
-path m3 0.3 {-33 -11 -11 -11}
-lab pd m3 -20 -11
-path m3 0.3 {-19.5 -14.6 2.645 -14.6}
+path m3 0.3 [list $xe -9 -26.5 -9]
+lab nd m3 -36.2 -9
+path m3 0.3 [list $xe -10 -17.6 -10]
+lab park m3 -36.2 -10
+path m3 0.3 [list $xe -11 -11 -11]
+lab pd m3 -36.2 -11
+path m3 0.3 [list $xe -14.6 2.645 -14.6]
 v2 2.645 -14.6
-lab nbias m3 -5 -14.6
+lab nbias m3 -36.2 -14.6
 
 # vdd rail and n-well taps, vss rail and substrate taps
-r m1 -36 $ytop 120.5 2.7
+r m1 -36.5 $ytop 120.5 2.7
 r nsubdiff -35.5 2.05 120 2.55
 r nsubdiffcont -35.3 2.215 119.8 2.385
 r li -35.3 2.05 119.8 2.55
 r mcon -35.3 2.215 119.8 2.385
-lab vdd m1 50 2.3
+lab vdd m1 -36.2 2.3
 r nwell -36.5 -8 121 3.2
 r nwell -3.5 -14.5 121 -1
 r nsubdiff -2.4 -14.16 114.4 -13.75
 r nsubdiffcont -2.2 -14.04 114.2 -13.87
 r li -2.2 -14.16 114.2 -13.75
-r m1 -34 -21.3 -9.5 -20.5
+r m1 -36.5 -21.3 -9.5 -20.5
 r psubdiff -33.8 -21.1 -9.7 -20.7
 r psubdiffcont -33.6 -20.985 -9.9 -20.815
 r li -33.6 -21.1 -9.9 -20.7
 r mcon -33.6 -20.985 -9.9 -20.815
-lab vss m1 -20 -20.9
+lab vss m1 -36.2 -20.9
 
 select top cell
 gds write build/layout/vbr_mirror.gds
