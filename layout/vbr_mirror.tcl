@@ -60,13 +60,13 @@ foreach k {1 2 3 4 5 6 7 8} {
 }
 
 set i 0
-set nd 0
+set n 0
 foreach u $units {
   set x [expr {8*$i}]
   if {$u eq "D"} {
-    dev XDU$nd pfet_01v8 $x 0 w 2 l 6 topc 1 botc 0
+    dev XDU$n pfet_01v8 $x 0 w 2 l 6 topc 1 botc 0
     r m1 [expr {$x-3.26}] 0.9 [expr {$x+3.26}] $ytop
-    incr nd
+    incr n
   } else {
     dev XU$u pfet_01v8 $x 0 w 2 l 6 topc 0 botc 1
     r m1 [expr {$x-3.26}] 0.9 [expr {$x-3.03}] $ytop
@@ -174,11 +174,11 @@ foreach {inst x w l} {XPD -33 0.42 1 XMD -30 2 2 XMN -26.5 4 2 XPK -23 0.42 1
   dev $inst nfet_01v8 $x $y w $w l $l topc 1 botc 0
   set xs [sx $x $l]
   r m1 [expr {$xs-0.115}] -20.6 [expr {$xs+0.115}] $y
-  dict set ng $inst [list $x [expr {$yn+$w+0.275}] [dx $x $l] $y [expr {$l/2.0}]]
+  dict set ng $inst [list $x [expr {$yn+$w+0.275}] [dx $x $l] $y]
 }
 # gate to drain: Mnd and the bias line diode
 foreach inst {XMD XND} {
-  lassign [dict get $ng $inst] x ygt xd y hl
+  lassign [dict get $ng $inst] x ygt xd y
   r m1 [expr {$xd-0.45}] [expr {$ygt+0.115}] [expr {$xd+0.115}] [expr {$ygt-0.5}]
 }
 # terminal to track: instance, terminal (g or d), track y
