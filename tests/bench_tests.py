@@ -137,14 +137,14 @@ def tian_expectation(gm, r0, rld, c0, kb, fp2):
     return 180 + math.degrees(cmath.phase(ratio(fu))), fu / 1e6, 20 * math.log10(abs(ratio(1.0)))
 
 
-def nfet_current(vgs, vds, w=1, l=2):
+def nfet_current(vgs, vds, w=1, l=2, area="ad=0.29 as=0.29 pd=2.58 ps=2.58"):
     """Drain current of a kit nfet_01v8 at tt and 27 C, from an operating point of its own."""
     with tempfile.TemporaryDirectory(prefix="bt_nfet_") as folder:
         Path(folder, ".spiceinit").write_text(INIT)
         Path(folder, "n.sp").write_text(
             f"nfet\n.lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n"
             f"Vg g 0 {vgs}\nVd d 0 {vds}\n"
-            f"X1 d g 0 0 sky130_fd_pr__nfet_01v8 w={w} l={l} ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+            f"X1 d g 0 0 sky130_fd_pr__nfet_01v8 w={w} l={l} {area}\n"
             ".control\nop\nlet id = -i(vd)\necho \"id = $&id\"\n.endc\n.end\n")
         done = subprocess.run(["ngspice", "-b", "n.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
                               env=os.environ | {"SPICE_USERINIT_DIR": folder, "HOME": folder})
@@ -247,6 +247,19 @@ def cases():
              {"err_pct": None}),
         Case("core dvbe: ve2 left open must fail", "vbr_core_dvbe", "fake_core.spice", {},
              {"err_pct": (None, 2.0)}, drop=("R3 ve2",), fails=True),
+    ]
+    # vbr_mirror's own bench: the reference unit is half of Mn's replica at nd = 0.65 V, vg = 0.6 V
+    iref = nfet_current(0.65, 0.6, w=4, l=2, area="ad=1.16 as=1.16 pd=8.58 ps=8.58") / 2
+    even = {f"io{k}": iref for k in range(1, 9)}
+    found += [
+        Case("mirror ratio: +3 % at output 1 (worst first)", "vbr_mirror_ratio", "fake_mirror.spice",
+             even | {"io1": iref * 1.03, "io8": iref * 0.99}, {"err_pct": 3.0, "iref_ua": iref * 1e6}),
+        Case("mirror ratio: -1.5 % at output 8 (worst last, a factor of 2 shows)", "vbr_mirror_ratio",
+             "fake_mirror.spice", even | {"io8": iref * 0.985, "io2": iref * 1.01}, {"err_pct": 1.5}),
+        Case("mirror ratio: nd near vss (no reference current) gives no value", "vbr_mirror_ratio", "fake_mirror.spice",
+             even | {"rnd": "1k"}, {"err_pct": None}),
+        Case("mirror ratio: vg left undriven must fail", "vbr_mirror_ratio", "fake_mirror.spice", even,
+             {"err_pct": (None, 2.0)}, drop=("Vgf vg",), fails=True),
     ]
     # wake: en reaches half the supply at the pin at about 1.0005 us (1 ns edge, 1 kohm, 10 fF);
     # each output's current reaches its next stage through 10 kohm and 0.5 pF, 5 ns later
