@@ -86,7 +86,9 @@ def simulate(job):
 
 
 def main():
+    # this file's corners and the project corners that signoff/vbr.toml adds to the locked five
     crossings = [corner["name"] for corner in tomllib.loads((ROOT / CONFIG).read_text())["corner"]]
+    crossings += [corner["name"] for corner in tomllib.loads((ROOT / "signoff/vbr.toml").read_text()).get("corner", [])]
     five = [corner["name"] for corner in tomllib.loads((ROOT / "signoff/vbr.limits.toml").read_text())["corner"]]
     bounds = limits(ROOT / "signoff/vbr.limits.toml")
     jobs = []

@@ -150,3 +150,37 @@ repository.
 - Not changed: 1.2 uA of margin to the limit (the split above is from before XRG grew to 0.75x,
   which added 0.3 uA). The kick line's standing current and the 2 I
   reference diode are the first places to save.
+
+## 19. A store powered up at 1 raised ready on a fast supply ramp at fs, -40 C (ready; crossing)
+- Seen: `make crossings` on the schematic (commit e709ea7), startup bench at the fs_cold crossing
+  (fs, 1.62 V, -40 C), case ramp1_q1: margin -1581 ns. Ready reached 0.85 V at vdd 1.22 V, 0.85 us
+  into the 1 us ramp, with the outputs at 2 % of final.
+- Cause: with slow pfets (|Vth| about 1.1 V cold) nothing is pulled up below a supply of about
+  1.1 V. run and n1 in vbr_start float at mid-rail, nrun's pull-up cannot lift nrun while its two
+  nfets conduct, and ready's output pfets, whose gates sit at vss, start to conduct at the same
+  supply as nrun's pull-up. The store, powered up at 1, passed to ready.
+- Fix: a 6 x 6 um MIM (70 fF) from vdd to nrun in vbr_ready. A fast ramp lifts nrun with the
+  supply before any pfet conducts, so the store is cleared and ready held low. The case's margin
+  is then 1420 ns and the bench's worst case 3.18 us at fs_cold (`signoff sim tests/crossings.toml
+  startup --corner fs_cold`, schematic with vbr_core drawn). fs_cold is now a project corner of
+  signoff/vbr.toml, so every row without named corners runs there.
+
+## 20. Ready during a slow supply ramp at fs, 125 C (start-up, ready; open)
+- Seen: the same run, fs_hot crossing (fs, 1.62 V, 125 C), case ramp100_q1: margin -15.35 us.
+  Ready was set at vdd 0.94 V with the outputs at 3 % of final, cleared at 1.1 V, and set again,
+  correctly, at 100 %.
+- Cause: at a supply of 0.8 to 1.0 V and 125 C the loop sits in a starved state at 1 to 3 % of
+  final. Mp's leakage lifts nd to 0.35 V, the steal device (XKS) then takes more than the bounded
+  pull-up (XIPU) gives at that supply, so the kick line never rises, and the sense copy, held
+  against a ratio of the same current (XRG), reads "running". The comparator's nodes, once
+  released, float high on the load copies' leakage and sweep down through the window as the bias
+  line grows. The sweep follows the ramp, so it is slow and passes the 0.2 us filter. Every check
+  in the start-up and in ready compares ratios of the loop's own currents, and in the starved
+  state the ratios hold.
+- Attempt (scratch runs, not committed): a latched supply detector, a pfet with its gate at pd
+  (W 0.42 L 1) against an nfet held on by the detector's own output (W 0.42 L 8), releasing ready
+  once the pfet wins. It tripped at 0.98 V (ff, 125 C) to 1.67 V (sf, -40 C), and not within the
+  ramp at fs, 125 C: the pfet threshold's drift over temperature spreads the trip point wider
+  than the window between the 1.0 V that this case needs and the 1.62 V lowest supply.
+- Not fixed. Listed in signoff/pending (crossings:spec:startup). A fix needs an absolute minimum
+  current for "running", or a supply detector whose trip follows the pfet threshold more tightly.
