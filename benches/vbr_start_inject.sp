@@ -58,6 +58,8 @@ XRr8 rr7 0   0 sky130_fd_pr__res_high_po w=0.69 l=13.08
 Bim im 0 v=1.380649e-23*(temper+273.15)/1.602176634e-19*ln(8)/v(rr0)
 Rim im 0 1meg
 .include ../cells/vbr_start.spice
+* an ideal source on vg (1 pF of XCV) rings step to step under the trapezoidal rule
+.options method=gear
 .control
 save v(vdd) v(pd) v(pdb) v(boost) v(nd) v(im) v(tsense) i(vvg)
 tran 2n 11u 0 5n
