@@ -124,7 +124,7 @@ proc place {kind d x} {
   # gate: the fingers' near contacts joined, then metal1 out of the ring to a via
   set gx [expr {$cx - ($nf / 2.0 - 0.5) * $p}]
   if {$nf > 1} {
-    set yb [expr {$cy - $sg * 0 + $sg * ($w / 2 + 0.275)}]
+    set yb [expr {$cy + $sg * ($w / 2 + 0.275)}]
     rect m1 [expr {$gx-0.1}] [expr {$yb-0.115}] [expr {$cx + ($nf / 2.0 - 0.5) * $p + 0.1}] [expr {$yb+0.115}]
   }
   set yg [expr {$ynear + $sg * 0.45}]
