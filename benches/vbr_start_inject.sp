@@ -1,5 +1,5 @@
 vbr_start inject: the injector's bounded current out of vg, and its collapse once the loop runs
-* Prints inj_ua, master_ua, inj_share, resid_pct and temp_c.
+* Prints inj_ua, master_ua, inj_share, resid_pct, boost_run_mv and temp_c.
 * vbr_start alone, loaded as in the macro. en rises at 1 us (1 ns edge, 1 kohm, 10 fF); vg is
 * held at 0.6 V (its working level) by Vvg, the ammeter: after the pre-charge edge, Vvg carries
 * only the injector's current. Phase 1 (no loop current): nd is a diode copy of Mnd with no
@@ -10,6 +10,7 @@ vbr_start inject: the injector's bounded current out of vg, and its collapse onc
 *   inj_share  inj_ua / 2 I: the share of vg's final current (2 I, the reference diode's)
 *              that the injector alone can make
 *   resid_pct  injector current 10 to 11 us (running) over I, in %
+*   boost_run_mv  the kick line at 11 us (running)
 * Every figure is none unless the block is enabled (pd low, pdb high), the kick line is up and
 * settled in phase 1 (two halves of the window within 2 %), the injector carries at least
 * 10 nA, and nd conducts in phase 2.
