@@ -22,10 +22,10 @@ XL1 vld vld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 XL2 vo  vld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Tail: half of the bias line's diode (W 2 against 4, same L): 0.5 I.
 XT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Boost tail: a 1.5x copy of the kick line's diode (W 2 L 2 in vbr_start): 0.7 uA (ss_cold)
-* to 2.3 uA (ff_cold) while the loop starts, fading as Mp conducts, zero in power-down and
-* once the loop runs. Larger (W 5) slewed vo past Mp's threshold: 2x final at ss_cold.
-XTB tail boost vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Boost tail: a 1.125x copy of the kick line's diode (W 2 L 2 in vbr_start) while the loop
+* starts, fading as Mp conducts. 1.5x overshot to 1.74x final at fs -40 C with the core drawn
+* (docs/design-notes.md 21); 1x took 4.9 us at ss_cold.
+XTB tail boost vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 * Cc: MIM from vo to vdd (vo follows vdd, so the supply does not couple into it).
 * 12 x 36 um, about 0.9 pF. 12 x 30 (0.75 pF: 0.6 to 0.67 MHz unity gain and 61 degrees in
 * scratch loop-gain runs, break at Mp's gate) let the start-up overshoot to 1.53x final at
