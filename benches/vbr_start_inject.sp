@@ -25,8 +25,8 @@ Vvg vg 0 0.6
 * pd, pdb: gates in the mirror, OTA, ready and mux (about 35 and 15 fF) and 30 fF of wire each
 Cpd pd 0 65f
 Cpdb pdb 0 45f
-* boost: the OTA's boost tail (W 3 L 2) and 20 fF of wire
-XTB 0 boost 0 0 sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* boost: the OTA's boost tail (W 2.25 L 2) and 20 fF of wire
+XTB 0 boost 0 0 sky130_fd_pr__nfet_01v8 w=2.25 l=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 Cbo boost 0 20f
 * nd: Mnd (the diode), Mn's gate (W 4 L 2) and 5 fF of wire; Mp's current from a source
 XMD nd nd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

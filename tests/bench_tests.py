@@ -38,7 +38,7 @@ def deck(bench, fake, params, temp=27):
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n")
     body = []
     for line in lines[1:]:
-        if re.match(r"(?i)^\.include\s+\.\./cells/vbr_top\.spice", line):
+        if re.match(r"(?i)^\.include\s+\.\./cells/vbr_\w+\.spice", line):
             line = ".include fake.spice"
         elif re.match(r"(?i)^\.include\s+vbr_fixture\.inc", line):
             line = f".include {ROOT / 'benches' / 'vbr_fixture.inc'}"
@@ -121,6 +121,21 @@ class Case:
                 if abs(got - want) > tol * max(1.0, abs(want)):
                     problems.append(f"{name}={got:.6g} (want {want:.6g})")
         return not problems, "; ".join(problems) or "ok"
+
+
+class ShareCase(Case):
+    """vbr_start_inject: inj_share = inj / (2 master) and resid_pct = 100 ires / master, against the
+    master current that the same run printed (iinj 0.3 uA, ires 2 nA)."""
+
+    def check(self):
+        figures, log = run(self.bench, self.fake, self.params, self.temp, self.drop)
+        master = figures.get("master_ua")
+        if ERROR.findall(log) or not isinstance(master, float) or master <= 0:
+            return False, f"no master current ({master})"
+        want = {"inj_ua": 0.3, "inj_share": 0.3 / (2 * master), "resid_pct": 100 * 2e-3 / master}
+        problems = [f"{name}={figures.get(name)} (want {value:.6g})" for name, value in want.items()
+                    if not isinstance(figures.get(name), float) or abs(figures[name] - value) > 1e-3 * abs(value)]
+        return not problems, "; ".join(problems) or f"ok (master {master:.4g} uA)"
 
 
 def tian_expectation(gm, r0, rld, c0, kb, fp2):
@@ -260,6 +275,21 @@ def cases():
              even | {"rnd": "1k"}, {"err_pct": None}),
         Case("mirror ratio: vg left undriven must fail", "vbr_mirror_ratio", "fake_mirror.spice", even,
              {"err_pct": (None, 2.0)}, drop=("Vgf vg",), fails=True),
+    ]
+    # vbr_start's own bench: the injector's current out of vg, and the residual once nd runs
+    found += [
+        Case("start inject: 0.4 uA, then 1 nA", "vbr_start_inject", "fake_start.spice", {},
+             {"inj_ua": 0.4, "temp_c": 27}),
+        Case("start inject: 0.75 uA at -40 C", "vbr_start_inject", "fake_start.spice", {"iinj": "0.75u"},
+             {"inj_ua": 0.75, "temp_c": -40}, temp=-40),
+        Case("start inject: block never enabled gives no value", "vbr_start_inject", "fake_start.spice",
+             {"enok": 0}, {"inj_ua": None, "resid_pct": None}),
+        Case("start inject: kick line dead gives no value", "vbr_start_inject", "fake_start.spice",
+             {"vbo": 0.05}, {"inj_ua": None}),
+        Case("start inject: the injector missing must fail", "vbr_start_inject", "fake_start.spice", {},
+             {"inj_ua": (0.1, 0.8)}, drop=("Binj",), fails=True),
+        ShareCase("start inject: share of 2 I and residual against the master it printed", "vbr_start_inject",
+                  "fake_start.spice", {"iinj": "0.3u", "ires": "2n"}, {}),
     ]
     # wake: en reaches half the supply at the pin at about 1.0005 us (1 ns edge, 1 kohm, 10 fF);
     # each output's current reaches its next stage through 10 kohm and 0.5 pF, 5 ns later
