@@ -184,3 +184,75 @@ repository.
   than the window between the 1.0 V that this case needs and the 1.62 V lowest supply.
 - Not fixed. Listed in signoff/pending (crossings:spec:startup). A fix needs an absolute minimum
   current for "running", or a supply detector whose trip follows the pfet threshold more tightly.
+
+## 21. Overshoot at fs, -40 C with the leaves drawn (OTA, start-up)
+- Seen: with vbr_core, vbr_mirror and vbr_start drawn, the startup bench at the project corner
+  fs_cold gave case margins of -72 ns (en1 cases): the outputs peaked at 1.74x final 1.9 us after
+  en and rang down to 0.86x, and ready rose in that undershoot (scratch deck from `signoff sim`'s
+  run folder). The schematic gave 1.49x with a margin of 1388 ns. Each drawn leaf alone added a
+  part; vg's inter-leaf estimate did not matter (40 fF or 1 fF: 1.74x or 1.71x).
+- Cause: the OTA's boost tail slews vo past its final level before the output current, which lags
+  vo through nd and vg, has risen: at fs the pfets are slow, so vo travels furthest (1.62 V to
+  1.0 V), and the kick line's collapse comes after vo has passed its final level by about 30 mV.
+- Fix: the boost tail from 1.5x to 1.125x of the kick diode (W 3 to W 2.25, L 2). Wake bench
+  (`signoff sim signoff/vbr.toml wake --corner C`, drawn leaves) at W 2 / 2.25 / 2.5 / 2.75 / 3:
+  ss_cold 4.92 / 4.45 / 3.99 / 4.35 / 4.20 us; fs_cold peak 1.18 / 1.34 / 1.51 / 1.64 / 1.74x
+  with ready margins 432 / 1453 / 1412 / 14 / -72 ns. W 2.25 keeps the plan's 1.5x peak budget
+  at fs_cold with a wide ready margin; its cost is wake-up at ss_cold (4.45 us against 5).
+
+## 22. The start-up's n1 during a supply ramp, once drawn (start-up; fixed by note 19)
+- Seen (layout helper's scratch runs with vbr_start drawn, before the nrun capacitor of note 19):
+  the startup bench gave no value at tt, ss_cold, ss_hot and ff_cold: ready rose 2.1 to 3.1 us
+  before the outputs reached 90 % on the 1 us supply ramp, and 20.4 us early on the 100 us ramp
+  at ss_cold.
+- Cause: while the supply is under about 1.1 V nothing drives n1, the isense Schmitt trigger's
+  output; its level comes from capacitive division. The drawn n1 (9.9 fF, 2.8 fF of it to vss)
+  sits near 0.45 vdd, so run sits mid-rail, nrun stays low and the store comes up set. The
+  schematic passed by a few fF.
+- Fix: the 70 fF MIM from vdd to nrun of note 19 holds nrun up through the same ramps; with it the
+  startup bench passes at the five corners and fs_cold with vbr_start drawn (`signoff sim`, one
+  corner a run). The helper's alternative, 10 fF from n1 to vdd, was not needed.
+
+## Reasons behind the sizes, moved out of the cells
+The cells carry short labels; the reasoning that they carried before the leaves were drawn is
+kept here.
+- vbr_core: I = (kT/q) ln 8 / R. Q1 is one pnp_05v5_W3p40L3p40 and Q2 eight, each its own
+  instance for its own mismatch draw, drawn as a 3 x 3 common-centroid array with Q1 in the
+  centre. R is eight res_high_po segments, w 0.69, l 13.08 um: 525 ohm of head and 471 ohm/um of
+  body each at tt, 53.5 kohm in all at 27 C. Fed with two ideal 1.00 uA currents the core gives
+  54.4 mV of delta-VBE; in the loop the OTA's finite gain (about 32 dB) leaves vb a little under
+  va, and l 13.08 um sets the loop's master current to 1.000 uA at tt.
+- vbr_mirror: each unit is its own instance (copies made with m share one mismatch draw). The
+  unit, pfet_01v8 W 2 L 6 (12 um2), has gm/Id 6.3 at 1 uA, so sigma(dI/I) = 6.3 x 5.86 mV um /
+  sqrt(12 um2) = 1.07 %. Its VSG is 1.30 V at tt and 1.38 V at ss, -40 C: vg is only 0.24 to
+  0.7 V, which an OTA output cannot reach, hence Mp, Mnd and Mn. Mp is lvt like the OTA load, so
+  vo sits near vld at every corner and supply; gm(Mp) R is about ln 8 / n, 1.6. Mnd to Mn is 1:2,
+  so the reference diode carries 2 I and its pole, the loop's second, sits near 2 MHz. The
+  cascodes, W 10 L 1, work in weak inversion with a saturation voltage near 0.1 V. The bias-line
+  and sense units are a quarter of the area: they need not match. The cascode bias diode XMB has
+  half the unit's W/L, so vcas clears the unit's saturation voltage (0.27 V at ff_cold to 0.48 V
+  at ss_hot) with margin; XSB cuts its supply while parked. Park holds vcas at vss while the loop
+  starts (note 2), and nd is held at vss in power-down so that Mp's leakage is not copied into
+  vg's pull-up (power-down current at ff_hot 13.7 to 6.8 nA in the first cut's split runs) and
+  the steal starts from zero after a short power-down.
+- vbr_start: en rises; pdb releases vg's clamp first, then the late stage xk falls and XCV takes vg
+  from vdd to just above the units' conduction (0.52 V at ss_cold, 0.68 V at tt, 0.88 V at
+  ff_hot, against working points of 0.28, 0.50 and 0.74 V), a charge step and not a current. The
+  kick line is a current mirror: XIPU, a bounded pull-up, into the diode XKD. The injector XINJ,
+  half of XKD, sinks from vg, so the current that the injector alone can make is bounded (0.20
+  to 0.74 uA, the injector bench on the drawn cell). XKS, a copy of Mnd, steals XIPU's current as
+  Mp conducts: injector and boost fade together, and the kick line collapses once Mp carries
+  XIPU/5.7. Injector times steal is 0.5 x 5.7 = 2.9 > 2, so there is no stable point with the
+  injector on (note 6). With no current nd is 0 and the kick line stays up with no edge needed
+  (supply ramp with en high). Running is isense against XFL, a 7x copy of the kick line, and XRG,
+  a 0.75x copy of Mnd (note 13); park equals nrun.
+- vbr_ota: M1 (gate vb) is the diode side and M2 (gate va) the output side. A current below final
+  gives vb < va, M2 takes more of the tail, vo falls, Mp conducts more: vo down, current up. vo
+  sits at vdd - VSG(Mp) and vld at vdd - VSG(L1), so both drains follow the supply and the pair's
+  systematic offset does not move with it (note 3).
+- vbr_ready: at the loop's settled point the OTA's output current is zero, so its diode-side
+  current is half the tail whatever the pair's offset: 2 I(L1) = I(tail). Below final the pair's
+  imbalance lowers 2 I(L1) by about 0.74 of the tail per unit share missing (ln 8 / 2n). Each
+  side compares a 2x copy of L1 with a scaled tail copy: in the window b is high and a low. The
+  window (-9.5 / +1 %) is placed for the copies' higher drain voltage (note 11); pfet_01v8_lvt's
+  10.9 mV um mismatch makes the trip spread larger than the plan's 1.5 % (note 15).
