@@ -1,4 +1,3 @@
-# vbr_core: 3 x 3 pnp array (q1 in the centre) and the 8-segment res_high_po with end dummies
 load vbr_core -silent
 snap internal
 

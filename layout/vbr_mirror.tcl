@@ -1,5 +1,3 @@
-# vbr_mirror: unit row (pfet W 2 L 6) over the cascode row (pfet W 10 L 1), small parts on the left.
-# make build/layout/vbr_mirror.gds; every length in um.
 load vbr_mirror -silent
 
 proc r {layer x1 y1 x2 y2} {

@@ -1,9 +1,3 @@
-# vbr_start: enable buffers and start-up of vasbiasref.
-# pfet row over a channel of metal1 tracks over the nfet row, in columns (an inverter's
-# pfet over its nfet); every device in its own guard ring (pfet: n-tap to vdd, nfet:
-# p-tap to vss). Pins leave on metal2 stubs and drop onto their net's track. The two
-# MIMs sit apart on metal3/metal4, nothing over or under them: XCV right of the rows,
-# XCK in the pfet row beside XIPU.
 load vbr_start -silent
 
 proc r {v} { return [expr {round($v * 200) / 200.0}] }

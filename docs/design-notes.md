@@ -256,3 +256,20 @@ kept here.
   side compares a 2x copy of L1 with a scaled tail copy: in the window b is high and a low. The
   window (-9.5 / +1 %) is placed for the copies' higher drain voltage (note 11); pfet_01v8_lvt's
   10.9 mV um mismatch makes the trip spread larger than the plan's 1.5 % (note 15).
+
+## Floorplans of the drawn leaves
+- vbr_core (32.6 x 19.9 um): the kit's PNP cell in a 3 x 3 array at its own 6.44 um pitch, so
+  that neighbouring collector rings are shared, Q1 in the centre; each base ring strapped to its
+  collector ring in the same place; ve2 a metal2 ring through the eight Q2 emitters, va on
+  metal3. The resistor is one generator call of ten segments side by side, a dummy at each end
+  tied to vss, linked in series by metal1 bars; its guard ring is the substrate tap.
+- vbr_mirror (157.5 x 25.4 um): the unit row D U1 U3 U5 U7 R1 A C B R2 U8 U6 U4 U2 D, one
+  orientation, the outputs, the reference pair and the core pair all centred on the master copy
+  C; the cascode row below, each cascode under its unit, dummies at both ends; vg on metal1
+  along the unit gates, vcas on metal3 along the cascode gates; an n-tap strip under the vdd rail
+  and another under the cascodes (Magic's LU.3); the small parts on the left.
+- vbr_start (101.0 x 22.4 um): a pfet row over a channel of metal1 tracks over an nfet row, each
+  inverter's pfet over its nfet, every device in its own guard ring; XCV (22 x 22 um) alone on the
+  right and XCK (4 x 4 um) in the pfet row, with nothing over or under either. The MIMs' bottom
+  plates (the larger substrate parasitic, 11.3 against 2.3 fF on a lone 22 x 22 um cell) are the
+  inverter-driven xk and e4; vg and the kick line are top plates.

@@ -1,10 +1,11 @@
 # vasbiasref: the project's review table
 
 Each finding of the plan's design review (the document "vasbiasref: design review of the
-plan"), and each case of the second review of the plan (issue 4), with the bench or run that
-covers it and its status. Figures are from the schematic (`signoff run signoff/vbr.toml`, kind
-models, no layout yet) unless a line says otherwise; "met" means met at every corner that its
-row names.
+plan"), each case of the second review of the plan (issue 4), and each case of the crossings and
+the drawn core (issue 6), with the bench or run that covers it and its status. The two first
+tables give the figures of the first circuit, on the schematic (`signoff run signoff/vbr.toml`
+before any leaf was drawn); "met" means met at every corner that its row names. Figures of the
+drawn core are in the last section and in the README.
 
 ## Findings of the plan's design review
 
@@ -31,3 +32,26 @@ row names.
 | 1 | no bench checked ready under mismatch, and the OTA load's and copies' mismatch is larger than ready's window | rows ready_order_mc and ready_trip_sigma of signoff/vbr.toml (wake bench, 30 fixed-seed samples at tt and ss_cold) | still open, listed in signoff/pending: 3 of 30 (tt) and 11 of 30 (ss_cold) samples never raise ready; trip sigma 1.15 % of final at tt over those that do, at a mean of 107.1 %; three attempts recorded |
 | 2 | a self-test that counts from en to ready passes a ready stuck high | (the self-test is not built) | not built yet: the rule (ready must be low at the end of the en-low period) and the stuck-high bench case stand in signoff/pending under selftest and selftest_tb |
 | 3 | kick low read as "running" at power-up leaves ready undefined at zero current | startup bench, supply ramps of 1 and 100 us with en high and the store forced both ways | fixed: "running" needs the sense copy to beat a floor that is a copy of the kick line, so it is false at zero current and the clear is dominant; met at every corner |
+
+## Cases of the crossings and the drawn core (issue 6)
+
+Runs: `make crossings` (tests/crossings.py; docs/crossings.md), on the schematic (commit e709ea7)
+and again with vbr_core, vbr_mirror and vbr_start drawn (commit e59c59a); `signoff run` of each
+leaf's configuration; `signoff sim` of single benches at single corners while mending.
+
+| case | run | status |
+|---|---|---|
+| slow and cold at 1.98 V (ss_cold_hv) | make crossings, every block's shortest bench | met: wake 2.77 us, startup 3.07 us (drawn leaves) |
+| fast and hot at 1.62 V (ff_hot_lv) | make crossings | met: wake 3.22 us, power-down 19.7 nA |
+| ss with res and cap low, at -40 and 125 C | make crossings | met: wake 4.48 us at -40 C, the slowest besides sf_cold |
+| ff with res and cap high, at -40 and 125 C | make crossings | met: master 0.69 uA at -40 C, all rows held |
+| sf at 1.62 V, -40 and 125 C | make crossings | met: wake 4.70 us and startup 4.72 us at sf -40 C, the slowest case found (limit 5 us) |
+| fs at 1.62 V, -40 C | make crossings; startup bench | mended: a store powered up at 1 raised ready on the 1 us supply ramp (margin -1581 ns on the schematic); a 70 fF MIM lifts nrun with the supply (design notes 19). Kept as the project corner fs_cold of signoff/vbr.toml, where every row without named corners now runs |
+| fs at 1.62 V, 125 C | make crossings; startup bench | open: on the 100 us supply ramp ready is set at vdd 0.94 V with the outputs at 3 % of final (margin -15.3 us, drawn leaves). Listed in signoff/pending as crossings:spec:startup (design notes 20, one attempt) |
+| supply ramps of 3, 10 and 30 us with en high, five corners, store at 0 and 1 | make crossings (startup bench with xramp) | met: every margin 243 ns or more, settled within 4.34 us of the ramp's end |
+| the drawn leaves push a row | wake and startup benches at each corner, drawn leaves | mended: the OTA's boost tail overshot to 1.74x final at fs_cold with the leaves drawn and ready rose in the undershoot; boost tail 1.5x to 1.125x (design notes 21). vbr_start's drawn n1 made ready rise on supply ramps; the nrun capacitor of case fs -40 C holds it (design notes 22) |
+| vbr_core drawn | signoff run signoff/vbr_core.toml | met: drc, lvs; delta-VBE at equal 1 uA currents within 1.07 to 1.34 % of (kT/q) ln 8 at -40, 27 and 125 C, five corners (row 2 %) |
+| vbr_mirror drawn | signoff run signoff/vbr_mirror.toml | met: drc, lvs; worst output against the reference unit 0.0025 to 0.029 % at loads of 0.3 and 1.0 V, five corners (row 2 %) |
+| vbr_start drawn | signoff run signoff/vbr_start.toml | met: drc, lvs; injector 0.20 to 0.74 uA out of vg with no loop current, five corners (row 0.1 to 0.8 uA) |
+| a layout slip | [[fault]] layout_q2_strap of signoff/vbr_core.toml: one side of the ve2 ring left off | caught by lvs |
+| the no-start-up fault once vbr_start is drawn | [[fault]] no_startup now swaps the start-up's vg and nd pins in vbr_bias, which stays schematic | caught on the startup row; make zero-state: every bench gives no value (docs/zero-state.md) |
