@@ -5,12 +5,16 @@ From enable, it gives eight cascoded 1 uA bias currents and a ready flag within 
 corner. It powers down between conversions. A test mux lets a production tester read the master
 current and prove that start-up works.
 
-The macro is hand-written SPICE on the sky130_fd_pr devices, one block per file in `cells/`. Its
+The macro is hand-written SPICE on the sky130_fd_pr devices, one block a file in `cells/`. Its
 loop is a delta-VBE/R core: one pnp_05v5 against eight, and res_high_po. A five-transistor OTA
 forces the branch voltages equal. The technique that sets it apart is a self-biased source whose
 start-up cannot disturb its working point: a bounded injector and a pre-charge that stops at the
 edge of conduction, both of which fade as the loop takes over. A ready flag is taken from the
 OTA's own imbalance and cleared while the start-up sees no current.
+
+The three leaves of `vbr_bias` (the core, the mirror and the start-up) are drawn in Magic Tcl
+(`layout/`) from the kit's device generators, and every row is simulated with their extracted
+netlists (capacitance only). The OTA, ready and the test mux are still schematic.
 
 ## Block diagram
 
@@ -38,33 +42,50 @@ drawn) + `vbr_ota` + `vbr_ready` + `vbr_tmux`. The ports are as in the architect
 
 ## Results
 
-All figures are from one run of `signoff run signoff/vbr.toml`, made by `.ci/run` on a clean clone
-of commit 10ce0ac on 2026-12-25; the run leaves its tables in `build/signoff/vbr/spec/`. They come from the transistor schematic of every block (kind models).
-Nothing is drawn or extracted yet, and no figure comes from a model. "Worst" is the worst corner
-of tt, ss_cold, ss_hot, ff_cold and ff_hot that the row names.
+All figures of the table are from one run of `signoff run signoff/vbr.toml`, made by `.ci/run` on
+a clean clone of commit 6d63c7f on 2026-12-25; the run leaves its tables in
+`build/signoff/vbr/spec/`. vbr_core, vbr_mirror and vbr_start are simulated from their extracted
+layouts (capacitance only, with estimated loads on the wires between them); vbr_ota, vbr_ready and
+vbr_tmux from their schematics. signoff labels such a run "on the schematic", since not every
+block is extracted. No figure comes from a model. "Worst" is the worst of the corners that the row
+names: tt, ss_cold, ss_hot, ff_cold, ff_hot and the project corner fs_cold.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| wake-up, en to every output within 2 % and ready high | <= 5 us | 2.52 us | 3.87 us (ss_hot) | met |
-| ready's first rise after every output is at 90 % | >= 0 ns | 454 ns | 454 ns (tt) | met |
+| wake-up, en to every output within 2 % and ready high | <= 5 us | 2.85 us | 4.45 us (ss_cold) | met |
+| ready's first rise after every output is at 90 % | >= 0 ns | 448 ns | 448 ns (tt) | met |
 | outputs against the master, loads at 0.3 V / 1.0 V | <= 2 % | 0.0073 / 0.0084 % | 0.028 % (ss_hot, 1.0 V) | met |
 | master current at 27 C | 0.97 to 1.03 uA | 1.000 uA | (tt only) | met |
-| master change over 1.62 to 1.98 V | <= 1.5 % | 0.26 % | 0.37 % (ff_cold) | met |
-| test pin against the master, worst of nine | <= 2 % | 0.007 % | 0.035 % (ss_hot) | met |
-| start-up current after wake-up | <= 2 % | 4e-6 % | 0.001 % (ff_hot) | met |
-| output mismatch sigma, mean of 30 samples | <= 1.5 % | 1.09 % | (tt only) | met |
-| power-down current | <= 100 nA | | 20.2 nA (ff_hot only) | met |
+| master change over 1.62 to 1.98 V | <= 1.5 % | 0.26 % | 0.39 % (ff_cold) | met |
+| test pin against the master, worst of nine | <= 2 % | 0.0073 % | 0.035 % (ss_hot) | met |
+| start-up current after wake-up | <= 2 % | 5e-5 % | 0.002 % (ff_hot) | met |
+| output mismatch sigma, mean of 30 samples | <= 1.5 % | 1.06 % | (tt only) | met |
+| power-down current | <= 100 nA | | 20.1 nA (ff_hot only) | met |
 | active current, outputs excluded | <= 12 uA | 10.8 uA | (tt only) | met |
-| loop phase margin (Tian) | >= 45 deg | 53.2 deg | 52.5 deg (ff_hot) | met |
-| start-up from zero, worst of seven cases | <= 5 us | 2.71 us | 3.89 us (ss_hot) | met |
-| wake-up within 2 us (stretch) | <= 2 us | 2.52 us | 3.87 us (ss_hot) | missed |
-| core delta-VBE against (kT/q) ln 8, -40 to 125 C (stretch) | <= 2 % | 1.19 % | 1.35 % (ss_cold, 125 C) | met |
-| ready under mismatch, 30 samples at tt and ss_cold (project row) | every sample >= 0 ns | 3 of 30 never ready | 11 of 30 (ss_cold) | open |
+| loop phase margin (Tian) | >= 45 deg | 52.1 deg | 51.5 deg (ff_hot) | met |
+| start-up from zero, worst of seven cases | <= 5 us | 3.03 us | 4.47 us (ss_cold) | met |
+| wake-up within 2 us (stretch) | <= 2 us | 2.85 us | 4.45 us (ss_cold) | missed |
+| core delta-VBE against (kT/q) ln 8, -40 to 125 C (stretch) | <= 2 % | 1.19 % | 1.36 % (fs_cold, 125 C) | met |
+| ready under mismatch, 30 samples at tt and ss_cold (project row) | every sample >= 0 ns | 6 of 30 never ready | 8 of 30 (ss_cold) | open |
 | model, self-test, flow rows | | | | not built |
 
-Open items, with their reasons, are in `signoff/pending`; each design failure met so far, with its
-cause and fix, is in `docs/design-notes.md`; the review findings, with the runs that cover them, are
-in `docs/review.md`.
+Each drawn leaf also passes its own configuration (`signoff/vbr_core.toml`, `vbr_mirror.toml`,
+`vbr_start.toml`: DRC in the kit's KLayout deck and Magic's rules, LVS, and one row on the
+extracted leaf at the five corners), in the same CI run:
+
+| leaf | size | its own row | result |
+|---|---|---|---|
+| vbr_core | 32.6 x 19.9 um | delta-VBE at equal 1 uA currents, -40 to 125 C, <= 2 % | 1.07 to 1.34 % |
+| vbr_mirror | 157.5 x 25.4 um | worst output against the reference unit, loads 0.3 and 1.0 V, <= 2 % | 0.0025 to 0.029 % |
+| vbr_start | 101.0 x 22.4 um | injector current out of vg with no loop current, 0.1 to 0.8 uA | 0.20 to 0.74 uA |
+
+The crossings of the ranges (slow and fast corners at the other supply, passives against
+transistors, sf and fs) and supply ramps of 3 to 30 us are recorded in `docs/crossings.md`
+(`make crossings`, outside CI); one case fails there (fs, 125 C, a 100 us supply ramp) and is
+listed. Open items, with their reasons, are in `signoff/pending`; each design failure met so far,
+with its cause and fix, is in `docs/design-notes.md`; the review findings, with the runs that
+cover them, are in `docs/review.md`. Pictures of the drawn leaves are in `docs/*-layout.png`
+(`make layout-png`).
 
 ## Two commands for a fresh machine
 
@@ -74,7 +95,8 @@ make test    # what CI runs (.ci/run): signoff on every configuration in signoff
 ```
 
 `make zero-state` plants the no-start-up fault in a copy and runs every bench at tt. Each must give
-no value, and the result is written to `docs/zero-state.md`.
+no value, and the result is written to `docs/zero-state.md`. `make layout` draws the leaves into
+`build/layout/`; `make crossings` writes `docs/crossings.md`.
 
 ## Tools this project needs
 
@@ -83,13 +105,17 @@ no value, and the result is written to `docs/zero-state.md`.
   and mismatch, and plants the faults of `signoff/vbr.toml`. Its last line is its verdict, and
   only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
   `signoff/pending`; this project ends OPEN today.
-- ngspice (45), the kit under `$PDK_ROOT` (sky130A), GNU make, patch, python3 (the bench tests),
-  rsync (make zero-state).
+- ngspice (45), Magic (the layouts), the kit under `$PDK_ROOT` (sky130A), GNU make, patch,
+  python3 (the bench tests), rsync (make zero-state), and KLayout's Python module through
+  `$PYTHON_EXE` (make layout-png).
 
 ## Layout of the project
 
-`cells/` one block a file · `benches/` plain ngspice decks, with `vbr_fixture.inc` (the macro, its
-source resistances and loads, and the reference resistor) · `signoff/` the configuration, the
-locked limits and the open items · `tests/` the benches' known-answer tests (`bench_tests.py`,
-stand-ins in `tests/cases/`), the planted faults (`tests/faults/`) and `zero_state.sh` · `docs/`
-design notes, the review table, the zero-state record and the attempts on open rows.
+`cells/` one block a file · `layout/` the Magic scripts of the drawn leaves and the picture
+generator · `benches/` plain ngspice decks, with `vbr_fixture.inc` (the macro, its source
+resistances and loads, and the reference resistor), and one bench of its own for each drawn leaf ·
+`signoff/` the configurations (the macro, and one for each drawn leaf), the locked limits and the
+open items · `tests/` the benches' known-answer tests (`bench_tests.py`,
+stand-ins in `tests/cases/`), the planted faults (`tests/faults/`), `zero_state.sh`, and the
+crossings' configuration and script · `docs/` design notes, the review table, the crossings and
+zero-state records, the layout pictures and the attempts on open rows.
