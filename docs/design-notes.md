@@ -273,3 +273,10 @@ kept here.
   right and XCK (4 x 4 um) in the pfet row, with nothing over or under either. The MIMs' bottom
   plates (the larger substrate parasitic, 11.3 against 2.3 fF on a lone 22 x 22 um cell) are the
   inverter-driven xk and e4; vg and the kick line are top plates.
+
+## Extraction of the MIM capacitors (observation, not a failure)
+- Magic's capacitance extraction of a lone 22 x 22 um cap_mim_m3_1 gives, beside the 985 fF
+  device, about 43 fF between the same two plates (4.4 %); in the drawn vbr_start vg to xk carries
+  44.6 fF of it (layout helper's extraction runs). It may be the metal3 to metal4 overlap counted
+  over the capacitor as well. It was not checked further; it is in the netlists that every row
+  is judged on, and it makes vg's pre-charge step about 4 % larger.
