@@ -47,6 +47,9 @@ if im < 0.3e-6
   echo "out_sigma_pct = none"
 else
   echo "out_sigma_pct = $&sig"
+  * each output against the mean, for the datasheet's plot (make datasheet-plots)
+  let dev = (ik / mu - 1) * 100
+  echo deviations_pct: $&dev
 end
 .endc
 .end

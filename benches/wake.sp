@@ -160,6 +160,8 @@ if ok > 0.5
   let sel = time eq tr1
   let smean = (s1 + s2 + s3 + s4 + s5 + s6 + s7 + s8)/8
   let trip_pct = 100*vecmax(smean*sel)
+  * waveform for the datasheet's plot (make datasheet-plots)
+  wrdata wake_wave.txt smin smax v(ready) v(en)
   print wake_us
   print ready_margin_ns
   print startup_pct
