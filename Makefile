@@ -6,13 +6,14 @@
 #                    bench at tt; each must give no value (writes docs/zero-state.md)
 #   make crossings   the crossings of the specification's ranges and the supply ramps, outside
 #                    CI (writes docs/crossings.md)
+#   make selftest    the self-test's bench around the model and its reset test (rtl and gates)
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 LEAVES := vbr_core vbr_mirror vbr_start
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: wake test signoff own-tests zero-state crossings layout layout-png clean
+.PHONY: wake test signoff own-tests zero-state crossings layout layout-png clean selftest
 
 wake:
 	signoff sim signoff/vbr.toml wake --corner tt --samples 0
@@ -51,6 +52,11 @@ zero-state:
 # outside CI: the crossings of the ranges and the supply ramps (writes docs/crossings.md)
 crossings: layout
 	python3 tests/crossings.py
+
+# the self-test's two command benches, as signoff runs them
+selftest:
+	bash tb/run.sh selftest
+	bash tb/run.sh selftest_reset
 
 clean:
 	rm -rf build

@@ -22,6 +22,11 @@ module vbr_selftest #(
   localparam int TMAX = (T_OFF > T_MUX) ? T_OFF : T_MUX;
   localparam int TW   = $clog2(TMAX + 1);
 
+  // count must hold T_TIMEOUT
+  if (T_TIMEOUT >= 2**CW) begin : g_fit
+    $error("vbr_selftest: T_TIMEOUT does not fit in CW bits");
+  end
+
   typedef enum logic [2:0] {IDLE, OFF, ON, MUX, DONE} state_t;
   state_t state;
   logic [TW-1:0] timer;
@@ -69,6 +74,7 @@ module vbr_selftest #(
           timer    <= '0;
           tsel     <= 4'd1;
         end else if (count == CW'(T_TIMEOUT - 1)) begin
+          count       <= count + 1'b1;   // cycles to the timeout, as for ready
           err_timeout <= 1'b1;
           state       <= MUX;
           timer       <= '0;
