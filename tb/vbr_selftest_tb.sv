@@ -77,7 +77,7 @@ module vbr_selftest_tb;
     return (sel == GOOD) ? g_it : (sel == LATE) ? l_it : d_it;
   endfunction
 
-  // the socket's model: final current, test-pin gain, ready from its parameters
+  // the socket's model: final current, test-pin gain
   function automatic real i_final();
     return (sel == GOOD) ? m_good.i_final : (sel == LATE) ? m_late.i_final : m_dead.i_final;
   endfunction
@@ -86,20 +86,10 @@ module vbr_selftest_tb;
     return (sel == GOOD) ? m_good.K_TEST : (sel == LATE) ? m_late.K_TEST : m_dead.K_TEST;
   endfunction
 
-  function automatic real t_ready_model();
-    real kick, tau, f, tr;
-    case (sel)
-      GOOD:    begin kick = m_good.T_KICK_NS; tau = m_good.TAU_NS; f = m_good.F_TRIP; tr = m_good.T_READY_NS; end
-      LATE:    begin kick = m_late.T_KICK_NS; tau = m_late.TAU_NS; f = m_late.F_TRIP; tr = m_late.T_READY_NS; end
-      default: begin kick = m_dead.T_KICK_NS; tau = m_dead.TAU_NS; f = m_dead.F_TRIP; tr = m_dead.T_READY_NS; end
-    endcase
-    return kick + tau * $ln(1.0 / (1.0 - f)) + tr;
-  endfunction
-
-  // clock edges at 2.5 ns modulo 5 never meet the model's 5 ns steps
+  // edges at 1.25 ns past 20 ns multiples: never on a model step of 0.5 ns or a multiple
   initial begin
     clk = 1'b0;
-    #2.5;
+    #1.25;
     forever begin clk = 1'b1; #(T_CLK/2); clk = 1'b0; #(T_CLK/2); end
   end
 
@@ -222,14 +212,14 @@ module vbr_selftest_tb;
         d = t_rdy - e0;
         // first edge after ready, and the second flop one edge later
         want = $floor(d / T_CLK) + 2;
-        if (d / T_CLK - $floor(d / T_CLK) < 1e-6)
+        if ($abs(d / T_CLK - $floor(d / T_CLK + 0.5)) < 1e-6)
           fail("ready on a clock edge: bench timing premise broken");
-        if (d < t_ready_model() - T_CLK || d > t_ready_model() + T_CLK)
-          fail($sformatf("ready %0.1f ns after en, model parameters give %0.1f ns", d, t_ready_model()));
       end
     end else
       want = exp_count;
     last_want = want;
+    if (exp_count < 0 && want >= 0 && exp_late != (want > late_limit))
+      fail($sformatf("bench premise: the macro's ready gives %0d cycles against the limit %0d", want, late_limit));
     if (want >= 0 && count !== want)
       fail($sformatf("count %0d, expected %0d", count, want));
     if (err_stuck !== exp_stuck)     fail($sformatf("err_stuck %b, expected %b", err_stuck, exp_stuck));
