@@ -7,13 +7,14 @@
 #   make crossings   the crossings of the specification's ranges and the supply ramps, outside
 #                    CI (writes docs/crossings.md)
 #   make datasheet-plots  the datasheet's curves, outside CI (writes docs/wake.png, mismatch.png)
+#   make selftest    the self-test's bench around the model and its reset test (rtl and gates)
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 LEAVES := vbr_core vbr_mirror vbr_start
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: wake test signoff own-tests zero-state crossings layout layout-png datasheet-plots clean
+.PHONY: wake test signoff own-tests zero-state crossings layout layout-png datasheet-plots clean selftest
 
 wake:
 	signoff sim signoff/vbr.toml wake --corner tt --samples 0
@@ -57,6 +58,11 @@ crossings: layout
 # from the wake bench at tt and ss_cold and 30 mismatch samples at tt; needs matplotlib
 datasheet-plots: layout
 	python3 docs/plots.py
+
+# the self-test's two command benches, as signoff runs them
+selftest:
+	bash tb/run.sh selftest
+	bash tb/run.sh selftest_reset
 
 clean:
 	rm -rf build
