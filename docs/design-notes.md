@@ -213,6 +213,14 @@ repository.
   startup bench passes at the five corners and fs_cold with vbr_start drawn (`signoff sim`, one
   corner a run). The helper's alternative, 10 fF from n1 to vdd, was not needed.
 
+## 23. The self-test's count on a timeout (self-test logic)
+- Seen (tb/vbr_selftest_tb.sv, no-start case): a timed-out run read count = 999 with err_timeout,
+  one short of the cycles elapsed and the same count as a ready taken at cycle 999.
+- Cause: the timeout branch left the counter as it was on the edge that ended the wait.
+- Fix: the counter steps on that edge too, so count always reads the cycles from en's rise to the
+  edge that ended the wait (T_TIMEOUT on a timeout), and an elaboration check stops a build whose
+  T_TIMEOUT does not fit in CW bits (Icarus, Verilator and Yosys each stop on CW = 9).
+
 ## Reasons behind the sizes, moved out of the cells
 The cells carry short labels; the reasoning that they carried before the leaves were drawn is
 kept here.
