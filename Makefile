@@ -6,6 +6,8 @@
 #                    bench at tt; each must give no value (writes docs/zero-state.md)
 #   make crossings   the crossings of the specification's ranges and the supply ramps, outside
 #                    CI (writes docs/crossings.md)
+#   make flow        the self-test through the kit's ORFS flow (sky130hd), with its four figures
+#   make flow-png    the routed self-test's picture (writes docs/vbr_selftest-layout.png)
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
@@ -51,6 +53,19 @@ zero-state:
 # outside CI: the crossings of the ranges and the supply ramps (writes docs/crossings.md)
 crossings: layout
 	python3 tests/crossings.py
+
+# the self-test routed by the kit's stock ORFS flow at its slow and fast corners (build/flow)
+FLOW_GDS := build/flow/results/sky130hd/vbr_selftest/base/6_final.gds
+.PHONY: flow flow-png
+flow:
+	bash flow/run.sh
+
+$(FLOW_GDS): rtl/vbr_selftest.sv $(wildcard flow/*)
+	bash flow/run.sh
+
+# the routed self-test's picture in docs/ (generated; committed)
+flow-png: $(FLOW_GDS)
+	$${PYTHON_EXE:-python3} flow/png.py $(FLOW_GDS) docs/vbr_selftest-layout.png
 
 clean:
 	rm -rf build
