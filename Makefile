@@ -8,6 +8,8 @@
 #                    CI (writes docs/crossings.md)
 #   make datasheet-plots  the datasheet's curves, outside CI (writes docs/wake.png, mismatch.png)
 #   make selftest    the self-test's bench around the model and its reset test (rtl and gates)
+#   make flow        the self-test through the kit's ORFS flow (sky130hd), with its four figures
+#   make flow-png    the routed self-test's picture (writes docs/vbr_selftest-layout.png)
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
@@ -63,6 +65,18 @@ datasheet-plots: layout
 selftest:
 	bash tb/run.sh selftest
 	bash tb/run.sh selftest_reset
+# the self-test routed by the kit's stock ORFS flow at its slow and fast corners (build/flow)
+FLOW_GDS := build/flow/results/sky130hd/vbr_selftest/base/6_final.gds
+.PHONY: flow flow-png
+flow:
+	bash flow/run.sh
+
+$(FLOW_GDS): rtl/vbr_selftest.sv $(wildcard flow/*)
+	bash flow/run.sh
+
+# the routed self-test's picture in docs/ (generated; committed)
+flow-png: $(FLOW_GDS)
+	$${PYTHON_EXE:-python3} flow/png.py $(FLOW_GDS) docs/vbr_selftest-layout.png
 
 clean:
 	rm -rf build
