@@ -6,6 +6,8 @@
 #                    bench at tt; each must give no value (writes docs/zero-state.md)
 #   make crossings   the crossings of the specification's ranges and the supply ramps, outside
 #                    CI (writes docs/crossings.md)
+#   make model-curves  the model's master current against temperature and supply at tt, with
+#                    transistor points, outside CI (writes docs/master-*.png, docs/model-curves.md)
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
@@ -51,6 +53,13 @@ zero-state:
 # outside CI: the crossings of the ranges and the supply ramps (writes docs/crossings.md)
 crossings: layout
 	python3 tests/crossings.py
+
+# outside CI: the model bench at tt, then the curves from its fit (the fit must have finished)
+.PHONY: model-curves
+model-curves: layout
+	signoff sim signoff/vbr.toml model --corner tt --samples 0 --out build/sim-model-tt
+	grep -q '^wake_err_pct = ' build/sim-model-tt/spec/model/tt/command.log
+	python3 model/curves.py
 
 clean:
 	rm -rf build
