@@ -10,6 +10,8 @@
 #   make selftest    the self-test's bench around the model and its reset test (rtl and gates)
 #   make flow        the self-test through the kit's ORFS flow (sky130hd), with its four figures
 #   make flow-png    the routed self-test's picture (writes docs/vbr_selftest-layout.png)
+#   make model-curves  the model's master current against temperature and supply at tt, with
+#                    transistor points, outside CI (writes docs/master-*.png, docs/model-curves.md)
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
@@ -77,6 +79,13 @@ $(FLOW_GDS): rtl/vbr_selftest.sv $(wildcard flow/*)
 # the routed self-test's picture in docs/ (generated; committed)
 flow-png: $(FLOW_GDS)
 	$${PYTHON_EXE:-python3} flow/png.py $(FLOW_GDS) docs/vbr_selftest-layout.png
+
+# outside CI: the model bench at tt, then the curves from its fit (the fit must have finished)
+.PHONY: model-curves
+model-curves: layout
+	signoff sim signoff/vbr.toml model --corner tt --samples 0 --out build/sim-model-tt
+	grep -q '^wake_err_pct = ' build/sim-model-tt/spec/model/tt/command.log
+	python3 model/curves.py
 
 clean:
 	rm -rf build
