@@ -14,6 +14,7 @@ run, on the model helper's working copy (leaves drawn). wake_err_pct: tt 11.35, 
 ss_hot 18.71, ff_cold 12.94, ff_hot 24.81, fs_cold 12.42 %.
 
 Why it missed: the transistors' outputs do not start from zero after the kick (vg's pre-charge
-leaves them at 7 to 62 % of final), and they overshoot by 5 to 12 %, so ready's first rise comes
-at the overshoot, not on a one-pole approach. The kick block's common mode was also about 60 mV
-high, which put the OTA's tail in triode at the kick's real current (design notes 25).
+leaves them at 7 to 62 % of final, the kick block's X_KICK over the six corners), and they
+overshoot, with ready's first rise near the peak (the wake bench's trip_pct, 95 to 108 % of
+final over the corners), not on a one-pole approach. The kick block's common mode was also about
+60 mV high, which put the OTA's tail in triode at the kick's real current (design notes 25).

@@ -14,7 +14,8 @@ Results (wake_err_pct, tt / ss_cold / ss_hot / ff_cold / ff_hot / fs_cold):
 - log-domain first-order: 15.3 / 25.5 / 9.5 / 5.9 / 0.6 / 25.6 %.
 
 Why none met it: a rate that falls with the current mends ss_hot, where the loop starts from
-13 % of final, but slows every corner alike, and tt and the cold corners start from 25 to 62 %
-on a loop that the kick's boost tail has already brought near its small-signal rate. A model
-that meets all six corners would need the boost tail's hand-over and the OTA's slewing between
-the kick and the small-signal loop, each taken from a block run; that is not built.
+13 % of final, but slows the other corners too, and the large-signal drive measured on the
+block at tt made tt 21 % long. The kick's level alone does not sort the corners (the model's
+X_KICK is 0.07 at fs_cold, 0.15 at ss_cold, 0.25 at tt, 0.62 at ff_cold), so the slow start at
+ss_hot needs more than the kick's level: what else differs at 125 C and 1.62 V (the OTA's tail
+in triode at low current, the boost tail's hand-over after the kick) was not measured on a block.
