@@ -221,6 +221,47 @@ repository.
   edge that ended the wait (T_TIMEOUT on a timeout), and an elaboration check stops a build whose
   T_TIMEOUT does not fit in CW bits (Icarus, Verilator and Yosys each stop on CW = 9).
 
+## 24. The model's master current 1.8 % high (model)
+- Seen (model bench, first fit): the model's master current read 1.8 % above the transistors'.
+- Cause: the OTA's systematic offset. vo sits one Mp VSG below vdd and vld one load VSG below, so
+  at the settled loop va - vb is 0.77 to 1.60 mV over the corners, and it comes off delta-VBE.
+- Fix: V_OS, read as va - vb from the settled macro at 1.62 and 1.98 V (model/supply.sp), enters
+  the model's master current; the model then agrees with the transistors within 0.16 % at every
+  corner (model bench, each corner).
+
+## 25. The kick block at the wrong common mode (model)
+- Seen (model bench, first kick block): the kick ended at 1.29 us at ss_hot, against 1.65 us in
+  the macro.
+- Cause: the OTA's inputs were held at the core's levels for 1 uA, about 60 mV above those at the
+  kick's real current (about 8 % of final at ss_hot), where the OTA's tail sits at 0.06 V, in
+  triode.
+- Fix: model/kick.sp holds the inputs at the core's levels for the kick's mean current,
+  iterated to within 0.01 of its share.
+
+## 26. Ready rises on the overshoot (ready; observation from the model)
+- Seen (wake bench; the ready block alone in model/ready.sp): trip_pct is 105 to 108 % of final
+  at five corners (95.4 % at fs_cold), above the window's static high edge (1.04 to 1.14 of
+  final). On the ready block a step to 1.085 of final still raised ready at 429 ns, with node a
+  flipping only at 791 ns; a step to 1.15 did not raise it.
+- Cause: the high side's node integrates a few nA of overdrive, so a short excursion above the
+  window does not clear the window before the filter's 0.2 us has passed.
+- Consequence: ready's trip is a dynamic one, not the static window; the model carries each
+  side as an integrator. It bears on ready_trip_sigma (open), which this note does not mend.
+
+## 27. The self-test's port buffers and floorplan (flow)
+- Seen (flow/run.sh, floorplan sweep): at 75 % utilisation, detailed placement failed after the
+  clock tree. buffer_ports had put clkdlybuf4s15_1 (a 0.3 to 0.5 ns delay cell of 8.8 um2) on
+  all 38 ports, about 330 um2.
+- Fix: BUFFER_PORTS_ARGS names buf_2. 78 % then routes clean, and 80 % routes one version of the
+  RTL and fails legalisation after the tree (DPL-0036) on the next. The flow keeps 75 %, a step
+  in hand (a 61 um square die).
+
+## 28. ready's bound in the flow's constraints (flow)
+- Seen: with input delays counted from the tree's mean arrival, ready's input delay brought the
+  0.62 ns clock latency into its 2 ns pin-to-flop bound, even with -ignore_clock_latency.
+- Fix: ready, an asynchronous input, gets a plain -clock clk input delay of 0, so the bound is
+  from the pin to the synchroniser's first flop only; its hold is not checked.
+
 ## Reasons behind the sizes, moved out of the cells
 The cells carry short labels; the reasoning that they carried before the leaves were drawn is
 kept here.
