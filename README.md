@@ -14,7 +14,13 @@ OTA's own imbalance and cleared while the start-up sees no current.
 
 The three leaves of `vbr_bias` (the core, the mirror and the start-up) are drawn in Magic Tcl
 (`layout/`) from the kit's device generators, and every row is simulated with their extracted
-netlists (capacitance only). The OTA, ready and the test mux are still schematic.
+netlists (capacitance only). The OTA, ready and the test mux are still schematic. A real-number
+SystemVerilog model (`model/`) gives wake-up and current against temperature and supply, with
+its parameters fitted from block simulations at each corner. A synthesisable self-test
+(`rtl/vbr_selftest.sv`) power-cycles the macro, counts bench-clock cycles from enable to ready,
+flags a late start and steps the test mux; it has a self-checking bench around the model
+(`tb/`) and goes through the kit's OpenROAD flow (`flow/`). The datasheet is
+[docs/datasheet.md](docs/datasheet.md).
 
 ## Block diagram
 
@@ -43,12 +49,14 @@ drawn) + `vbr_ota` + `vbr_ready` + `vbr_tmux`. The ports are as in the architect
 ## Results
 
 All figures of the table are from one run of `signoff run signoff/vbr.toml`, made by `.ci/run` on
-a clean clone of commit 6d63c7f on 2026-12-25; the run leaves its tables in
+a clean clone of commit bd4ffa1 on 2026-12-25; the run leaves its tables in
 `build/signoff/vbr/spec/`. vbr_core, vbr_mirror and vbr_start are simulated from their extracted
 layouts (capacitance only, with estimated loads on the wires between them); vbr_ota, vbr_ready and
 vbr_tmux from their schematics. signoff labels such a run "on the schematic", since not every
-block is extracted. No figure comes from a model. "Worst" is the worst of the corners that the row
-names: tt, ss_cold, ss_hot, ff_cold, ff_hot and the project corner fs_cold.
+block is extracted. The model row compares the real-number model with those transistors; the
+self-test rows come from its benches in Icarus and its routed layout. "Worst" is the worst of the
+corners that the row names: tt, ss_cold, ss_hot, ff_cold, ff_hot and the project corner fs_cold.
+The datasheet, [docs/datasheet.md](docs/datasheet.md), gives the same figures with their curves.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
@@ -64,10 +72,19 @@ names: tt, ss_cold, ss_hot, ff_cold, ff_hot and the project corner fs_cold.
 | active current, outputs excluded | <= 12 uA | 10.8 uA | (tt only) | met |
 | loop phase margin (Tian) | >= 45 deg | 52.1 deg | 51.5 deg (ff_hot) | met |
 | start-up from zero, worst of seven cases | <= 5 us | 3.03 us | 4.47 us (ss_cold) | met |
+| model's wake-up against the transistors' | <= 15 % | 2.8 % | 21.0 % (ss_hot) | open at ss_hot; met at the other five |
+| self-test bench failures (RTL and gates, around the model) | 0 | 0 | (tt only) | met |
+| self-test unknown outputs after reset | 0 | 0 | (tt only) | met |
+| self-test setup / hold slack, routed, slow and fast, 5 % derate | >= 0 ns | 1.519 / 0.162 ns | (one run) | met |
+| self-test DRC / antenna violations, routed | 0 | 0 / 0 | (one run) | met |
 | wake-up within 2 us (stretch) | <= 2 us | 2.85 us | 4.45 us (ss_cold) | missed |
 | core delta-VBE against (kT/q) ln 8, -40 to 125 C (stretch) | <= 2 % | 1.19 % | 1.36 % (fs_cold, 125 C) | met |
 | ready under mismatch, 30 samples at tt and ss_cold (project row) | every sample >= 0 ns | 6 of 30 never ready | 8 of 30 (ss_cold) | open |
-| model, self-test, flow rows | | | | not built |
+
+The four planted faults of the specification (`tests/faults/`) are each caught in the same run:
+the start-up's pins swapped (startup row), the OTA's Cc twice its size (wake row, 8.2 us at
+ss_cold), the self-test's synchroniser cut to one flop (self-test bench, 24 failures) and a
+missing strap in the core's layout (vbr_core's LVS).
 
 Each drawn leaf also passes its own configuration (`signoff/vbr_core.toml`, `vbr_mirror.toml`,
 `vbr_start.toml`: DRC in the kit's KLayout deck and Magic's rules, LVS, and one row on the
@@ -96,7 +113,9 @@ make test    # what CI runs (.ci/run): signoff on every configuration in signoff
 
 `make zero-state` plants the no-start-up fault in a copy and runs every bench at tt. Each must give
 no value, and the result is written to `docs/zero-state.md`. `make layout` draws the leaves into
-`build/layout/`; `make crossings` writes `docs/crossings.md`.
+`build/layout/`; `make crossings` writes `docs/crossings.md`. `make selftest` runs the self-test's
+bench and reset test, and `make flow` its OpenROAD flow. `make datasheet-plots` and `make
+model-curves` write the datasheet's curves.
 
 ## Tools this project needs
 
@@ -105,17 +124,23 @@ no value, and the result is written to `docs/zero-state.md`. `make layout` draws
   and mismatch, and plants the faults of `signoff/vbr.toml`. Its last line is its verdict, and
   only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
   `signoff/pending`; this project ends OPEN today.
-- ngspice (45), Magic (the layouts), the kit under `$PDK_ROOT` (sky130A), GNU make, patch,
-  python3 (the bench tests), rsync (make zero-state), and KLayout's Python module through
-  `$PYTHON_EXE` (make layout-png).
+- ngspice (45), Magic (the layouts), the kit under `$PDK_ROOT` (sky130A, with sky130_fd_sc_hd),
+  Icarus Verilog (the model and the self-test's benches), Yosys with read_slang (the self-test's
+  gate netlist), OpenROAD and the flow scripts under `$FLOW_HOME` (the self-test's flow), GNU
+  make, patch, python3 (the bench tests and the fit), rsync (make zero-state), KLayout's Python
+  module through `$PYTHON_EXE` (make layout-png, make flow-png), and matplotlib (make
+  datasheet-plots and make model-curves, outside CI).
 
 ## Layout of the project
 
 `cells/` one block a file · `layout/` the Magic scripts of the drawn leaves and the picture
-generator · `benches/` plain ngspice decks, with `vbr_fixture.inc` (the macro, its source
+generator · `model/` the real-number model, its block decks, fit and command bench · `rtl/` the
+self-test · `tb/` its self-checking bench, reset test and their script · `flow/` its OpenROAD
+flow · `benches/` plain ngspice decks, with `vbr_fixture.inc` (the macro, its source
 resistances and loads, and the reference resistor), and one bench of its own for each drawn leaf ·
 `signoff/` the configurations (the macro, and one for each drawn leaf), the locked limits and the
 open items · `tests/` the benches' known-answer tests (`bench_tests.py`,
-stand-ins in `tests/cases/`), the planted faults (`tests/faults/`), `zero_state.sh`, and the
-crossings' configuration and script · `docs/` design notes, the review table, the crossings and
-zero-state records, the layout pictures and the attempts on open rows.
+stand-ins in `tests/cases/`), the model fit's and plots' tests, the planted faults
+(`tests/faults/`), `zero_state.sh`, and the crossings' configuration and script · `docs/` the
+datasheet and its curves, design notes, the review table, the crossings and zero-state records,
+the layout pictures and the attempts on open rows.

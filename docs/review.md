@@ -1,11 +1,12 @@
 # vasbiasref: the project's review table
 
-Each finding of the plan's design review (the document "vasbiasref: design review of the
-plan"), each case of the second review of the plan (issue 4), and each case of the crossings and
-the drawn core (issue 6), with the bench or run that covers it and its status. The two first
-tables give the figures of the first circuit, on the schematic (`signoff run signoff/vbr.toml`
-before any leaf was drawn); "met" means met at every corner that its row names. Figures of the
-drawn core are in the last section and in the README.
+Each finding of the plan's design review (the document "vasbiasref: design review of the plan"),
+each case of the second review of the plan (issue 4), each case of the crossings and the drawn core
+(issue 6), and each case of the model, the self-test and its flow (issue 7), with the bench or run
+that covers it and its status. The two first tables give the figures of the first circuit, on the
+schematic (`signoff run signoff/vbr.toml` before any leaf was drawn); "met" means met at every
+corner that its row names. Figures of the drawn core are in the section for issue 6 and in the
+README.
 
 ## Findings of the plan's design review
 
@@ -22,7 +23,7 @@ drawn core are in the last section and in the README.
 | 9 | power-down leakage of logic not budgeted | pd bench at ff_hot; a per-block split (scratch deck that feeds each leaf block from its own ammeter, wired as vbr_top; not committed) | met: 20.2 nA (limit 100). Split at ff_hot: mirror 6.2 nA (2.1 of it into the output pins), start-up 0.3, OTA 0.5, ready 11.8, mux 1.3: analog 7.0 nA against its 20 nA budget, ready and mux (counted as logic) 13.1 nA against 30 |
 | 10 | the kick edge races its own discharge switch | wake (1 ns edge) and startup (1 ns and 100 ns edges, 100 ns power-down) at every corner | met |
 | 11 | a zero-current state passes some benches | `make zero-state`: the no-start-up fault on a copy, every bench at tt (docs/zero-state.md); the [[fault]] no_startup on the startup row at every corner; tests/bench_tests.py (each bench gives none below 0.3 uA) | met: every bench gave no value; the fault is caught |
-| 12 | the model double-counts ready | model_wake row | not built: the model is not written yet (signoff/pending) |
+| 12 | the model double-counts ready | model_wake row (the model bench at every corner) | open at ss_hot only; see the section for issue 7 |
 | 13 | wrong Pelgrom coefficient; gm/Id against ss_hot headroom | mismatch bench at tt (30 samples); outputs at vload 1.0 V at ss_hot | met: 1.09 % mean sigma (limit 1.5); outputs err 0.028 % at ss_hot, 1.0 V. vcas at ss_hot is 0.141 V, under the plan's 0.15 V |
 
 ## Cases of the second review of the plan (issue 4)
@@ -30,7 +31,7 @@ drawn core are in the last section and in the README.
 | case | what held for the plan | run | status |
 |---|---|---|---|
 | 1 | no bench checked ready under mismatch, and the OTA load's and copies' mismatch is larger than ready's window | rows ready_order_mc and ready_trip_sigma of signoff/vbr.toml (wake bench, 30 fixed-seed samples at tt and ss_cold) | still open, listed in signoff/pending: 3 of 30 (tt) and 11 of 30 (ss_cold) samples never raise ready; trip sigma 1.15 % of final at tt over those that do, at a mean of 107.1 %; three attempts recorded |
-| 2 | a self-test that counts from en to ready passes a ready stuck high | (the self-test is not built) | not built yet: the rule (ready must be low at the end of the en-low period) and the stuck-high bench case stand in signoff/pending under selftest and selftest_tb |
+| 2 | a self-test that counts from en to ready passes a ready stuck high | the self-test bench (selftest_bench row): cases ready stuck high and ready not cleared in power-down | met; see the section for issue 7 |
 | 3 | kick low read as "running" at power-up leaves ready undefined at zero current | startup bench, supply ramps of 1 and 100 us with en high and the store forced both ways | fixed: "running" needs the sense copy to beat a floor that is a copy of the kick line, so it is false at zero current and the clear is dominant; met at every corner |
 
 ## Cases of the crossings and the drawn core (issue 6)
@@ -55,3 +56,21 @@ leaf's configuration; `signoff sim` of single benches at single corners while me
 | vbr_start drawn | signoff run signoff/vbr_start.toml | met: drc, lvs; injector 0.20 to 0.74 uA out of vg with no loop current, five corners (row 0.1 to 0.8 uA) |
 | a layout slip | [[fault]] layout_q2_strap of signoff/vbr_core.toml: one side of the ve2 ring left off | caught by lvs |
 | the no-start-up fault once vbr_start is drawn | [[fault]] no_startup now swaps the start-up's vg and nd pins in vbr_bias, which stays schematic | caught on the startup row; make zero-state: every bench gives no value (docs/zero-state.md) |
+
+## Cases of the model, the self-test and its flow (issue 7)
+
+Runs: the CI run of commit bd4ffa1 on 2026-12-25 (`signoff run signoff/vbr.toml`, through `.ci/run` on a clean
+clone), and the runs named in each row.
+
+| case | run | status |
+|---|---|---|
+| finding 12: ready counted once in the model | model/vbr_model.sv: ready comes only from the model's window comparator on its own settling (each side an integrator at the ready block's rates, then the filter's hold), and wake-up is the later of settling within 2 % and ready; no delay is added after the settling | built as such; the row's figures below |
+| the model against the transistors (model_wake) | model bench at every corner: block runs at the corner, the fit (model/fit.py, tests/model_tests.py), the model in Icarus, benches/wake.sp on the transistors | open at ss_hot: 21.0 % (model 3.32 us, transistors 4.21 us); met at tt 2.8, ss_cold 9.4, ff_cold 7.9, ff_hot 9.0, fs_cold 2.3 %. Three attempts in docs/attempts/model_wake_*.md; listed in signoff/pending |
+| the model's master current against temperature and supply | `make model-curves` at tt: outputs bench at -40, 42.5 and 125 C and at 1.62, 1.8 and 1.98 V | met: within 0.39 % (125 C) and 0.02 % (supply), docs/model-curves.md |
+| second review, case 2: a ready stuck high, or not cleared by power-down | self-test bench (selftest_bench row): runs stuck_high and not_cleared, on RTL and gates | met: err_stuck set and pass low in both; selftest.failures 0 over all eight runs |
+| the self-test's counts and flags | self-test bench: good, late, no start, the late limit at the count and one below it, the mux sequence; count checked exactly against the model's ready edge | met: 0 failures, RTL and gates (the bench's own mutation tests in tb/tests.sh: twelve slips each give failures above 0) |
+| unknown outputs after reset | reset test (selftest_reset row): reset held with every input unknown, then released; RTL, gates with functional models, gates with timing models | met: unknown_outputs 0 |
+| the self-test routed | flow bench (flow/run.sh): ORFS sky130hd, slow (ss 100 C 1.60 V) and fast (ff -40 C 1.95 V) corners, 5 % derate | met: setup slack 1.519 ns (slow), hold slack 0.162 ns (fast), 0 DRC and 0 antenna violations; 60.7 x 60.7 um, 312 logic cells |
+| the flow's LVS | not run: the flow's `make lvs` fails as installed (KLayout cannot read the platform's CDL: a pin count mismatch at sky130_fd_sc_hd__macro_sparecell) | not covered |
+| a circuit slip that moves a figure of the model | [[fault]] ota_cc_double: Cc twice its size; the model bench on it at tt read tau 654 ns and the model's wake-up 4.17 us (397 ns and 2.93 us without it) | caught: wake 8.23 us at ss_cold (limit 5 us) |
+| a slip in the logic | [[fault]] selftest_one_flop: the wait for ready reads the synchroniser's first flop | caught: selftest.failures 24 |

@@ -1,0 +1,205 @@
+# vasbiasref datasheet
+
+vasbiasref (`vbr_top`) is a PTAT bias macro for the always-on housekeeping domain of a SKY130
+power-management chip. From enable it gives eight cascoded 1.00 uA source currents, proportional
+to absolute temperature over the core resistor, and a ready flag within 5 us at every corner. It
+powers down between conversions. A test mux routes the master current, or any output, to a test
+pin held at 0.9 V, and a synthesisable self-test lets a production tester prove that start-up
+works.
+
+## Figures and their sources
+
+Each figure of this datasheet names the run that made it and what was simulated:
+
+- **CI run**: `signoff run signoff/vbr.toml`, made by `.ci/run` on a clean clone of commit
+  bd4ffa1 on 2026-12-25. vbr_core, vbr_mirror and vbr_start are simulated from their
+  extracted layouts (capacitance only); vbr_ota, vbr_ready and vbr_tmux from their schematics,
+  with estimated wire loads on the nets between blocks. signoff labels such rows "on the
+  schematic", since not every block is extracted.
+- **Model**: `model/vbr_model.sv` in Icarus, with parameters fitted from block simulations at
+  the same corner (the `model` bench of the CI run).
+- **Plots**: `make datasheet-plots` on commit ba04467 (wake bench at tt and ss_cold, 30
+  mismatch samples at tt; the same netlists as the CI run, which gave the same wake-up figures)
+  and `make model-curves` on the model's branch before it was merged (commit f21d5ee: the model
+  bench's fit at tt, and the outputs bench at three temperatures and three supplies).
+
+Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C), ff_cold
+(ff, 1.98 V, -40 C), ff_hot (ff, 1.98 V, 125 C), and the project corner fs_cold (fs, 1.62 V,
+-40 C). "Worst" is the worst of the corners that a row names.
+
+## Block diagram
+
+```
+ en ─► vbr_start: en buffers ─► pd, pdb            tsel[3:0] ─► vbr_tmux ─► itest (0.9 V)
+       pre-charge and bounded injector on vg                      │ cascode gates
+       sense ─► nrun (clears ready)                               ▼
+                     ┌── vbr_mirror: pfet units W2 L6 on vg, cascodes W10 L1 on vcas ──┐
+                     │ ia ─► va, ib ─► vb, bias line, sense, master copy, iout1..iout8  │
+                     └──────────────────────────────────────────────────────────────────┘
+ vbr_ota (5T, Cc to vdd) ─► Mp ─► Mn ─► reference diode (vg)
+     ▲ va (Q1, 1x)   ▲ vb ─ R (8 x res_high_po) ─ ve2 (Q2, 8x)   : vbr_core
+ vbr_ready: the OTA's own imbalance against a window ─► ready
+```
+
+Hierarchy: `vbr_top` = `vbr_bias` (`vbr_core` + `vbr_mirror` + `vbr_start`, drawn) + `vbr_ota`
++ `vbr_ready` + `vbr_tmux`. The master current is I = (kT/q) ln 8 / R: the emitter-voltage
+difference of one PNP against eight, across the core resistor, held by the OTA.
+
+## Pins
+
+| pin | kind | range | function |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | |
+| vss | ground | 0 V | also the substrate and the PNP collectors |
+| en | CMOS input | 0 / vdd | 1: on; 0: power-down (outputs off, ready 0) |
+| tsel0..tsel3 | CMOS inputs | 0 / vdd | test-mux code (table below) |
+| ready | CMOS output | 0 / vdd | 1 once every output has settled; 0 in power-down and while not running |
+| iout1..iout8 | current outputs, sourcing | pin at 0.3 to 1.0 V | 1.00 uA at 27 C, PTAT |
+| itest | current output | held at 0.9 V by the tester | the current the mux selects |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 125 | C |
+| output pin voltage | 0.3 | | 1.0 | V |
+| test pin voltage (held by the tester) | | 0.9 | | V |
+| en and tsel edges (tested) | | 1 | 100 | ns |
+
+## Electrical characteristics
+
+All rows are judged by `signoff run` at each corner they name (CI run). "Source" says what was
+simulated.
+
+| parameter | conditions | limit | tt | worst (corner) | source |
+|---|---|---|---|---|---|
+| master current | 27 C | 0.97 to 1.03 uA | 1.000 uA | (tt only) | transistors, leaves extracted |
+| master current, PTAT | -40 / 125 C, 1.8 V | | 0.796 / 1.255 uA | | transistors, `make model-curves` |
+| outputs against the master | loads at 0.3 V / 1.0 V | <= 2 % | 0.0073 / 0.0084 % | 0.028 % (ss_hot, 1.0 V) | transistors, leaves extracted |
+| output mismatch, sigma | 30 fixed-seed samples, mean | <= 1.5 % | 1.06 % | (tt only) | transistors, leaves extracted |
+| master change over supply | 1.62 to 1.98 V | <= 1.5 % | 0.26 % | 0.39 % (ff_cold) | transistors, leaves extracted |
+| wake-up: en to every output within 2 % and ready high | 1 ns en edge | <= 5 us | 2.85 us | 4.45 us (ss_cold) | transistors, leaves extracted |
+| ready's first rise after every output is at 90 % | | >= 0 ns | 448 ns | 448 ns (tt) | transistors, leaves extracted |
+| start-up from zero, worst of seven cases | en edges, supply ramps of 1 and 100 us, 100 ns power-down | <= 5 us | 3.03 us | 4.47 us (ss_cold) | transistors, leaves extracted |
+| start-up current after wake-up | against the master | <= 2 % | 5e-5 % | 0.002 % (ff_hot) | transistors, leaves extracted |
+| test pin against the master | worst of nine codes | <= 2 % | 0.0073 % | 0.035 % (ss_hot) | transistors, leaves extracted |
+| loop phase margin | Tian's double injection | >= 45 deg | 52.1 deg | 51.5 deg (ff_hot) | transistors, leaves extracted |
+| active supply current | outputs excluded | <= 12 uA | 10.8 uA | (tt only) | transistors, leaves extracted |
+| power-down supply current | ff, 1.98 V, 125 C | <= 100 nA | | 20.1 nA (ff_hot only) | transistors, leaves extracted |
+| core delta-VBE against (kT/q) ln 8 (stretch) | -40 to 125 C | <= 2 % | 1.19 % | 1.36 % (fs_cold, 125 C) | transistors, leaves extracted |
+| wake-up within 2 us (stretch) | | <= 2 us | 2.85 us | 4.45 us (ss_cold) | transistors: missed |
+| model's wake-up against the transistors' | same corner | <= 15 % | 2.8 % | 21.0 % (ss_hot): open | model against transistors |
+| ready under mismatch (project row) | 30 samples at tt and ss_cold | every sample >= 0 ns | 6 of 30 never ready | 8 of 30 (ss_cold) | transistors: open |
+| self-test bench failures | Icarus, around the model | 0 | 0 | | rtl and gates |
+| self-test unknown outputs after reset | Icarus | 0 | 0 | | rtl and gates |
+| self-test setup / hold slack | ORFS sky130hd, slow and fast, 5 % derate | >= 0 ns | 1.519 / 0.162 ns | | routed |
+| self-test DRC / antenna violations | routed | 0 | 0 / 0 | | routed |
+
+The model's master current follows the transistors within 0.39 % from -40 to 125 C and within
+0.02 % from 1.62 to 1.98 V at tt (`make model-curves`, docs/model-curves.md).
+
+## Test mux
+
+| tsel3..0 | itest | outputs |
+|---|---|---|
+| 0 | off | all eight at their pins |
+| 1 | copy of the master current | all eight at their pins |
+| 2 to 9 | iout1 to iout8 (code k gives output k-1) | that output diverted from its pin |
+| 10 to 15 | off | all eight at their pins |
+
+Everything is off in power-down. A code change moves vcas for about 1 us (design notes 14): the
+tester reads itest after that. In normal use the code is static at 0.
+
+## Self-test
+
+`rtl/vbr_selftest.sv` is a synthesisable self-test for a production tester. It is clocked by
+the tester's 50 MHz bench clock and power-cycles the macro, times its start-up, and steps the test
+mux while the tester reads itest.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | the tester's bench clock, 50 MHz |
+| rst_n | in | 1 | asynchronous reset, active low; released in step with clk (no reset synchroniser inside) |
+| start | in | 1 | sampled in idle or done; begins a run; ignored while busy; held high, it repeats runs |
+| late_limit | in | 12 | cycles; err_late when count > late_limit |
+| ready | in | 1 | the macro's ready, asynchronous; two-flop synchroniser |
+| en | out | 1 | the macro's enable |
+| tsel | out | 4 | the test-mux code: 0, or 1 to 9 during the mux phase |
+| count | out | 12 | cycles from en's rise to the synchronised ready; T_TIMEOUT on a timeout |
+| busy | out | 1 | a run is under way |
+| done | out | 1 | the run has finished; held until the next start |
+| pass | out | 1 | done with no error flag |
+| err_stuck | out | 1 | synchronised ready high at the end of power-down |
+| err_late | out | 1 | count > late_limit |
+| err_timeout | out | 1 | no synchronised ready within T_TIMEOUT cycles |
+
+| parameter | default | meaning |
+|---|---|---|
+| CW | 12 | width of count and late_limit |
+| T_OFF | 500 | cycles of power-down (10 us) |
+| T_TIMEOUT | 1000 | cycles before a timeout (20 us, four times the 5 us limit) |
+| T_MUX | 2500 | cycles each mux code is held (50 us) |
+
+Registers: the state (five states), a timer, count, the synchroniser's two flops, en, tsel, done
+and the three error flags: 40 flops.
+
+Sequence. A start clears count, done and the flags. en is held low for T_OFF cycles; on the last
+of them the synchronised ready must be low, or err_stuck is set (a ready stuck high, or one not
+cleared by power-down). en then rises and count runs until the synchroniser's second flop takes
+ready: ready's delay rounded up to a whole cycle, plus one. err_late is set if count exceeds
+late_limit; with no synchronised ready within T_TIMEOUT cycles, err_timeout is set. With en still
+high, tsel steps through 1 to 9, each held T_MUX cycles for the tester to read itest. tsel then
+returns to 0, en falls, and done rises with pass. Because count includes the synchroniser, a
+late_limit of 251 flags a wake-up over 5.00 us. Count is meaningful only when err_stuck is 0: with
+ready high through power-down, the synchroniser still holds 1 when en rises, and count reads 0.
+
+The self-checking bench (`tb/vbr_selftest_tb.sv`, Icarus) runs the self-test around the
+real-number model in eight runs: a good start, a late start, no start (timeout), ready stuck
+high, ready not cleared in power-down, the mux sequence, and the late limit at the count and one
+below it. It runs the RTL and the gate netlist that Yosys maps onto sky130_fd_sc_hd. The reset
+test (`tb/vbr_selftest_reset_tb.sv`) holds reset with every input unknown and checks every
+output, on the RTL and on the gates.
+
+The flow (`flow/run.sh`) takes the self-test through the kit's stock OpenROAD flow on
+sky130hd: synthesis to a routed layout, timed at ss 100 C 1.60 V and ff -40 C 1.95 V (the kit's
+nearest Liberty to the specification's range) with a 5 % derate. The routed block is 60.7 x 60.7 um (core 56.1 x 54.4 um at 75 % utilisation) with 312 logic cells, 40 of them flops; setup slack is 1.519 ns (slow) and 1.862 ns (fast), hold slack 0.641 ns (slow) and 0.162 ns (fast), with no DRC or antenna violation (CI run). The flow's own
+`make lvs` fails as installed (KLayout cannot read the platform's CDL), so it is left out.
+
+![routed self-test](vbr_selftest-layout.png)
+
+## Layout
+
+| leaf | size | matching | own row (CI run, five corners) |
+|---|---|---|---|
+| vbr_core | 32.6 x 19.9 um | 3 x 3 PNP array, Q1 in the centre; eight resistor segments with end dummies | delta-VBE at equal 1 uA currents within 1.07 to 1.34 % of (kT/q) ln 8 (limit 2 %) |
+| vbr_mirror | 157.5 x 25.4 um | units and cascodes in common-centroid rows, with dummies | worst output against the reference unit 0.0025 to 0.029 % (limit 2 %) |
+| vbr_start | 101.0 x 22.4 um | the MIMs on m3/m4 with nothing over or under them | injector 0.20 to 0.74 uA with no loop current (0.1 to 0.8 uA) |
+
+Each passes DRC (the kit's KLayout deck and Magic's rules) and LVS (Magic and netgen) in its own
+configuration. vbr_ota, vbr_ready and vbr_tmux are not drawn yet.
+
+![drawn core](vbr_core-layout.png)
+
+## Curves
+
+![wake-up at tt and ss_cold](wake.png)
+
+![output mismatch over 30 samples](mismatch.png)
+
+![master current against temperature, model and transistors](master-temp.png)
+
+![master current against supply, model and transistors](master-vdd.png)
+
+## Open rows
+
+| row | limit | best figure (CI run) | reason |
+|---|---|---|---|
+| model's wake-up against the transistors' (model_wake) | <= 15 % at every corner | met at tt 2.8, ss_cold 9.4, ff_cold 7.9, ff_hot 9.0, fs_cold 2.3 %; 21.0 % at ss_hot (model 3.32 us, transistors 4.21 us) | after the kick the hot loop starts from about 13 % of final and rises slowly at first; the model's linear two-pole settling rises at the small-signal rate from the start. Three attempts are recorded (docs/attempts/model_wake_*.md) |
+| ready under mismatch (ready_order_mc, project row) | ready rises, and after every output is at 90 %, in each of 30 samples at tt and ss_cold | ready never rises in 6 of 30 samples at tt and 8 of 30 at ss_cold; where it rises it is never early (least margin 384 ns at tt, 462 ns at ss_cold) | the OTA load's and ready's copies mismatch by about 4.6 % of the tail against a window of -9.5 / +1 % (design notes 15; three attempts in docs/attempts/ready_mc_*.md) |
+| ready's trip spread (ready_trip_sigma, project row) | sigma <= 1.5 % of final at tt | no value (6 samples never rise); 2.74 % over the 24 that do, at a mean of 107.1 % | the same cause; ready trips on the overshoot (design notes 26) |
+| start-up on a 100 us supply ramp at fs, 1.62 V, 125 C (a crossing, `make crossings`) | ready after every output is at 90 % | margin -15.3 us: ready set at vdd 0.94 V with the outputs at 3 % of final | a starved state whose current ratios look settled (design notes 20); one attempt |
+| wake-up within 2 us (stretch) | <= 2 us | 2.46 us (ff_hot), 4.45 us at ss_cold | the kick and the loop's settling; gates nothing |
+
+signoff's verdict on `signoff/vbr.toml` is SIGNOFF OPEN: every item that fails stands in
+`signoff/pending`. vbr_core, vbr_mirror and vbr_start each end SIGNOFF PASS.
