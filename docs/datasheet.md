@@ -53,7 +53,7 @@ difference of one PNP against eight, across the core resistor, held by the OTA.
 | vss | ground | 0 V | also the substrate and the PNP collectors |
 | en | CMOS input | 0 / vdd | 1: on; 0: power-down (outputs off, ready 0) |
 | tsel0..tsel3 | CMOS inputs | 0 / vdd | test-mux code (table below) |
-| ready | CMOS output | 0 / vdd | 1 once every output has settled; 0 in power-down and while not running |
+| ready | CMOS output | 0 / vdd | 1 once every output is above 90 % of final; 0 in power-down and while the start-up sees no current |
 | iout1..iout8 | current outputs, sourcing | pin at 0.3 to 1.0 V | 1.00 uA at 27 C, PTAT |
 | itest | current output | held at 0.9 V by the tester | the current the mux selects |
 
@@ -65,7 +65,7 @@ difference of one PNP against eight, across the core resistor, held by the OTA.
 | temperature | -40 | 27 | 125 | C |
 | output pin voltage | 0.3 | | 1.0 | V |
 | test pin voltage (held by the tester) | | 0.9 | | V |
-| en and tsel edges (tested) | | 1 | 100 | ns |
+| en edge, 10 to 90 % (benches: 1 and 100 ns) | | | 100 | ns |
 
 ## Electrical characteristics
 
@@ -161,10 +161,13 @@ below it. It runs the RTL and the gate netlist that Yosys maps onto sky130_fd_sc
 test (`tb/vbr_selftest_reset_tb.sv`) holds reset with every input unknown and checks every
 output, on the RTL and on the gates.
 
-The flow (`flow/run.sh`) takes the self-test through the kit's stock OpenROAD flow on
-sky130hd: synthesis to a routed layout, timed at ss 100 C 1.60 V and ff -40 C 1.95 V (the kit's
-nearest Liberty to the specification's range) with a 5 % derate. The routed block is 60.7 x 60.7 um (core 56.1 x 54.4 um at 75 % utilisation) with 312 logic cells, 40 of them flops; setup slack is 1.519 ns (slow) and 1.862 ns (fast), hold slack 0.641 ns (slow) and 0.162 ns (fast), with no DRC or antenna violation (CI run). The flow's own
-`make lvs` fails as installed (KLayout cannot read the platform's CDL), so it is left out.
+The flow (`flow/run.sh`) takes the self-test through the kit's stock OpenROAD flow on sky130hd:
+synthesis to a routed layout, timed at ss 100 C 1.60 V and ff -40 C 1.95 V (the kit's nearest
+Liberty to the specification's range) with a 5 % derate. The routed block is 60.7 x 60.7 um (core
+56.1 x 54.4 um at 75 % utilisation) with 312 logic cells, 40 of them flops; setup slack is 1.519 ns
+(slow) and 1.862 ns (fast), hold slack 0.641 ns (slow) and 0.162 ns (fast), with no DRC or antenna
+violation (CI run). The flow's own `make lvs` fails as installed (KLayout cannot read the
+platform's CDL), so it is left out.
 
 ![routed self-test](vbr_selftest-layout.png)
 
