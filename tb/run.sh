@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# The self-test's command benches (signoff/vbr.toml): tb/run.sh selftest | selftest_reset.
-# Exits non-zero when a tool is missing, a compile or a run fails, or a figure line is missing.
+# usage: tb/run.sh selftest | selftest_reset
 set -euo pipefail
 cd "$(dirname "$0")/.."
 bench=${1:-}

@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# Known answers for the self-test's benches (run by tests/run): the clean rtl gives no failure
-# and no unknown output; each slip below, made in a scratch copy, must give failures (or
-# unknown outputs) above zero; a broken compile, a missing figure line or a missing kit must
-# make tb/run.sh exit non-zero.
+# known answers for the self-test's benches
 set -euo pipefail
 cd "$(dirname "$0")/.."
 scratch=$(mktemp -d "${TMPDIR:-/tmp}/vbr_selftest_tests.XXXXXX")
