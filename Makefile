@@ -78,7 +78,7 @@ $(FLOW_GDS): rtl/vbr_selftest.sv $(wildcard flow/*)
 
 # the routed self-test's picture in docs/ (generated; committed)
 flow-png: $(FLOW_GDS)
-	$${PYTHON_EXE:-python3} flow/png.py $(FLOW_GDS) docs/vbr_selftest-layout.png
+	$${PYTHON_EXE:-python3} layout/png.py $(FLOW_GDS) docs/vbr_selftest-layout.png 600 'make flow-png'
 
 # outside CI: the model bench at tt, then the curves from its fit (the fit must have finished)
 .PHONY: model-curves
