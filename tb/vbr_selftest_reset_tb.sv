@@ -34,6 +34,15 @@ module vbr_selftest_reset_tb;
       end
   endtask
 
+  // n clock cycles, outputs checked after each when asked
+  task automatic cycles(input int n, input bit check);
+    repeat (n) begin
+      #(T_CLK/2) clk = 1'b1;
+      #(T_CLK/2) clk = 1'b0;
+      if (check) check_known();
+    end
+  endtask
+
   int unknown = 0;
 
   initial begin
@@ -46,22 +55,14 @@ module vbr_selftest_reset_tb;
     // reset held, clock running, inputs unknown
     phase = "reset, clock running";
     clk = 1'b0;
-    repeat (20) begin
-      #(T_CLK/2) clk = 1'b1;
-      #(T_CLK/2) clk = 1'b0;
-      check_known();
-    end
+    cycles(20, 1);
 
     // release mid-cycle; start driven low, ready and late_limit still unknown
     phase = "after release";
     start = 1'b0;
     #(T_CLK/4) rst_n = 1'b1;
     #(T_CLK/4);
-    repeat (50) begin
-      #(T_CLK/2) clk = 1'b1;
-      #(T_CLK/2) clk = 1'b0;
-      check_known();
-    end
+    cycles(50, 1);
 
     // a run under way, then reset between edges: outputs must clear at once
     phase = "run, then reset";
@@ -70,27 +71,16 @@ module vbr_selftest_reset_tb;
     #(T_CLK/2) clk = 1'b1;
     #(T_CLK/2) clk = 1'b0;
     start = 1'b0;
-    repeat (30) begin
-      #(T_CLK/2) clk = 1'b1;
-      #(T_CLK/2) clk = 1'b0;
-    end
+    cycles(30, 0);
     if (busy !== 1'b1) $fatal(1, "bench premise broken: busy %b during the run", busy);
     #(T_CLK/4) rst_n = 1'b0; start = 1'bx; ready = 1'bx; late_limit = 'x;
     #1;
     check_known();
-    repeat (10) begin
-      #(T_CLK/2) clk = 1'b1;
-      #(T_CLK/2) clk = 1'b0;
-      check_known();
-    end
+    cycles(10, 1);
     phase = "after second release";
     start = 1'b0;
     rst_n = 1'b1;
-    repeat (20) begin
-      #(T_CLK/2) clk = 1'b1;
-      #(T_CLK/2) clk = 1'b0;
-      check_known();
-    end
+    cycles(20, 1);
 
     for (int i = 0; i < N_OUT; i++) unknown += seen[i];
     $display("%0d samples of 9 outputs", samples);

@@ -88,7 +88,8 @@ missing strap in the core's layout (vbr_core's LVS).
 
 Each drawn leaf also passes its own configuration (`signoff/vbr_core.toml`, `vbr_mirror.toml`,
 `vbr_start.toml`: DRC in the kit's KLayout deck and Magic's rules, LVS, and one row on the
-extracted leaf at the five corners), in the same CI run:
+extracted leaf at the five corners), in the same CI run. Sizes are the bounding boxes of the
+GDS that `make layout` writes, as `make layout-png` prints them:
 
 | leaf | size | its own row | result |
 |---|---|---|---|
