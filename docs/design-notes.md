@@ -262,6 +262,16 @@ repository.
 - Fix: ready, an asynchronous input, gets a plain -clock clk input delay of 0, so the bound is
   from the pin to the synchroniser's first flop only; its hold is not checked.
 
+## 29. The model's wake-up at ss_hot (model; open)
+- Seen (model bench, CI run of commit bd4ffa1): the model's wake-up is 3.32 us against the
+  transistors' 4.21 us at ss_hot, 21.0 % short (limit 15 %); the other five corners are within
+  2.3 to 9.4 %.
+- Cause: after the kick the hot loop starts from about 13 % of final and rises slowly, from 0.10
+  to 0.26 of final in 0.75 us, before it moves at the loop's small-signal rate; the model's
+  linear two-pole settling rises at that rate from the start.
+- Not mended: three attempts (docs/attempts/model_wake_1..3.md). A current-dependent loop rate
+  mends ss_hot and makes tt 21 % long; the row stands in signoff/pending.
+
 ## Reasons behind the sizes, moved out of the cells
 The cells carry short labels; the reasoning that they carried before the leaves were drawn is
 kept here.
