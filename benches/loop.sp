@@ -65,19 +65,15 @@ Vts2 ts2r 0 0
 Vts3 ts3r 0 0
 .include vbr_fixture.inc
 * The probed macro, wired as cells/vbr_top.spice, with the probe between voa and vob.
-* vbr_bias, from its leaves as cells/vbr_bias.spice wires them, with one change: the supply-good
-* gate's output reaches the start-up through Blowv, which passes it in the transient and holds it
-* low (good) for the operating point, where the gate's latch otherwise lands on its unstable
-* middle state and holds the macro down.
+* vbr_bias, from its leaves as cells/vbr_bias.spice wires them.
 Xcore va vb ve2 0 vbr_core
 Xmirror vdl 0 vg vob nd vcas nbias va vb isense icopy cgc
 + liout1 liout2 liout3 liout4 liout5 liout6 liout7 liout8
 + tbus1 tbus2 tbus3 tbus4 tbus5 tbus6 tbus7 tbus8
 + cgn1 cgn2 cgn3 cgn4 cgn5 cgn6 cgn7 cgn8
 + cgt1 cgt2 cgt3 cgt4 cgt5 cgt6 cgt7 cgt8 pd pdb park vbr_mirror
-Xstart vdl 0 len vg nd vob isense pd pdb nrun park kick boost crs lowv vbr_start
-Xsgood vdl 0 len vg nd lowg vbr_sgood
-Blowv lowv 0 v = {top_on} > 0.5 ? v(lowg) : 0
+Xstart vdl 0 len vg nd vob isense pd pdb nrun park kick boost crs vbr_start
+Xsgood vdl 0 vg nd nrun h vbr_sgood
 Cwa va 0 20f
 Cwb vb 0 20f
 Cwg vg 0 40f
@@ -89,11 +85,12 @@ Cwpb pdb 0 30f
 Cwbo boost 0 20f
 Cwo vob 0 10f
 Cwcr crs 0 10f
+Cwh h 0 10f
 Cwis isense 0 10f
 Cwnr nrun 0 15f
 Cwpk park 0 15f
 Xota vdl 0 va vb voa vld nbias boost pd pdb vbr_ota
-Xready vdl 0 va vb nbias nrun pd lready crs vbr_ready
+Xready vdl 0 va vb nbias nrun pd h lready crs vbr_ready
 Xtmux vdl 0 lts0 lts1 lts2 lts3 pd pdb vcas cgc
 + cgn1 cgn2 cgn3 cgn4 cgn5 cgn6 cgn7 cgn8
 + cgt1 cgt2 cgt3 cgt4 cgt5 cgt6 cgt7 cgt8

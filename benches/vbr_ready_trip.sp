@@ -30,7 +30,9 @@ Cwn nbias 0 20f
 * not running until 0.5 us
 Vnr nrun 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 Vpd pd 0 0
-Xdut vdd 0 va vb nbias nrun pd ready crs vbr_ready
+* headroom good
+Vh h 0 {vdd}
+Xdut vdd 0 va vb nbias nrun pd h ready crs vbr_ready
 * ready into a synchroniser's gate and wire; crs into the start-up's gates and wire
 Cwr ready 0 15f
 Cwc crs 0 15f

@@ -17,7 +17,7 @@ vbr_start inject: the injector's bounded current out of vg, and its end once the
 * settled in phase 1 (two halves of the window within 2 %), the boost line is up in phase 1, the
 * injector carries at least 10 nA, and nd conducts in phase 2.
 Vdd vdd 0 {vdd}
-Xdut vdd 0 en vg nd vo isense pd pdb nrun park kick boost crs 0 vbr_start
+Xdut vdd 0 en vg nd vo isense pd pdb nrun park kick boost crs vbr_start
 * en: 1 ns edge through 1 kohm, 10 fF at the pin
 Ven enr 0 pwl(0 0 1u 0 1.001u {vdd})
 Ren enr en 1k

@@ -13,6 +13,9 @@ XTB tail boost vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.
 XCC vo vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=26
 * vo to vdd in power-down; L1 for leakage
 XPU vo pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* va, vb to vss in power-down: a short power-down leaves the core as a long one; L1 for leakage
+XCLA va pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCLB vb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * wire loads (estimates)
 Cwo vo vss 10f
 Cwl vld vss 5f

@@ -1,4 +1,4 @@
-.subckt vbr_start vdd vss en vg nd vo isense pd pdb nrun park kick boost crs lowv
+.subckt vbr_start vdd vss en vg nd vo isense pd pdb nrun park kick boost crs
 * en buffers: schmitt input, pdb early, pd, slow stage e4, late stage xk; L >= 0.5 for leakage
 * schmitt: hysteresis for the 100 ns edge behind 1 kohm
 XS1 s1p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -8,12 +8,9 @@ XS4 s1n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.4
 * feedback pair: about 0.2 V of hysteresis at tt
 XS5 s1p e1 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS6 s1n e1 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* pdb = nor(e1, lowv): the supply-good gate holds the macro as in power-down
 * pdb, pd: 2:1, about 60 fF each with wire
-XB2P b2p e1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XB2Q pdb lowv b2p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XB2P pdb e1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XB2N pdb e1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XB2M pdb lowv vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XB3P pd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XB3N pd pdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * e4: L2, so xk falls some ns after pdb has let vg go
@@ -29,17 +26,26 @@ XG1N kgb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 XG2N kgb crs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XG3P kg kgb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XG3N kg kgb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* cvs = nor(pd, run): the pre-charge capacitor leaves vg once the loop runs
+* ran = nor(pd, ranb), ranb = nor(run, ran): set by running, cleared by power-down alone
+XA1P a1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA2P ran ranb a1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA1N ran pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XA2N ran ranb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XA3P a3 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA4P ranb ran a3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XA3N ranb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XA4N ranb ran vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* cvs = nor(pd, ran): cv joins vg only from power-down until the loop first runs
 XH1P h1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XH2P cvs run h1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XH2P cvs ran h1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XH1N cvs pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XH2N cvs run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XH2N cvs ran vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * vg pre-charge: 22 x 22 um on cv; vg lands just above its working point at every corner
 XCV cv xk sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * cv to vg through a switch: 1 pF off vg once running, the loop's second pole 1.7x higher
 XCS cv cvs vg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* cv to vdd in power-down; L1 for leakage
-XCP cv pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* cv to vdd whenever it is off vg; L1 for leakage
+XCP cv cvs vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * kick line: bounded pull-up, W0.6 L16: 0.5 to 1.5 uA over the corners, off at coarse
 XIPU kick kg vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * kick diode: injector and sense floor copy it
