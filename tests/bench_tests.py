@@ -202,6 +202,18 @@ def bump_peak(pk, tau=0.5e-6):
     return x * (1 + pk - pk / 100e-9 * 5e-9 * math.log(2))
 
 
+def ramp_set(vhs, td, v0=1.0, v1=1.8, t0=1e-6, t1=61e-6):
+    """The supply at ready's rise in vbr_ready_trip's low-supply ramp with the stand-in: h rises
+    where the supply passes vhs, and the delay node charges through td x 1/1 pF toward the ramping
+    supply until it passes (1 - 1/e) of it (1 ns steps)."""
+    slope = (v1 - v0) / (t1 - t0)
+    t, dd, step = t0 + (vhs - v0) / slope + 1e-9, 0.0, 1e-10
+    while dd < 0.6321 * (v0 + slope * (t - t0)):
+        dd += step * ((v0 + slope * (t - t0)) - dd) / td
+        t += step
+    return v0 + slope * (t + 1e-9 - t0)
+
+
 def cases():
     found = []
     zero = {f"ek{k}": 0 for k in range(1, 9)}
@@ -327,25 +339,39 @@ def cases():
     # crs at va = 0.35 V on va's 10 ns RC (500 kohm, 20 fF), then the stand-in's 1 kohm 1 pF
     t_c = 10e-9 * math.log((va1 - va0) / (va1 - 0.35)) + 0.5e-9 + 1e-9 * math.log(2)
     trip = {"i_f_ua": 1e-3, "x_c": 2e-3, "x_cf": 2e-3, "t_c_ns": 0.3, "td_ns": 1e-2, "td_clear_ns": 1e-2,
-            "restart_pct": 1e-2}
+            "restart_pct": 1e-2, "t_loss_ns": 1e-2, "set_v": 1e-3, "set_pct": 1e-2}
     found += [
-        Case("ready trip: rise at 0.7, fall at 0.65, delay 400 ns", "vbr_ready_trip", "fake_ready.spice", {},
+        Case("ready trip: rise at 0.7, fall at 0.65, delay 400 ns, loss filter 1.5 us", "vbr_ready_trip",
+             "fake_ready.spice", {},
              {"i_f_ua": i_f * 1e6, "x_c": 0.7e-6 / i_f, "x_cf": 0.65e-6 / i_f, "t_c_ns": t_c * 1e9,
-              "td_ns": 400.0, "td_clear_ns": 400.0, "restart_pct": 100 * 400e-9 / (400e-9 + t_c)}, tol=trip),
-        Case("ready trip: rise at 0.5, fall at 0.45, a 200 ns delay (a factor of 2 shows)", "vbr_ready_trip",
-             "fake_ready.spice", {"xc": 0.5, "xcf": 0.45, "td": "200n"},
-             {"x_c": 0.5e-6 / i_f, "x_cf": 0.45e-6 / i_f, "td_ns": 200.0}, tol=trip),
+              "td_ns": 400.0, "td_clear_ns": 400.0, "restart_pct": 100.0, "t_loss_ns": 1500.0}, tol=trip),
+        Case("ready trip: rise at 0.5, fall at 0.45, a 200 ns delay, a 0.7 us filter (a factor of 2 shows)",
+             "vbr_ready_trip", "fake_ready.spice", {"xc": 0.5, "xcf": 0.45, "td": "200n", "tl": "0.7u"},
+             {"x_c": 0.5e-6 / i_f, "x_cf": 0.45e-6 / i_f, "td_ns": 200.0, "restart_pct": 100.0, "t_loss_ns": 700.0},
+             tol=trip),
         Case("ready trip: coarse detection already high before the step gives no delay", "vbr_ready_trip",
              "fake_ready.spice", {"xc": 0.35, "xcf": 0.32}, {"x_c": 0.35e-6 / i_f, "t_c_ns": None, "td_ns": None},
              tol=trip),
         Case("ready trip: a delay that a 50 ns pulse does not empty gives no clear figure", "vbr_ready_trip",
              "fake_ready.spice", {"clr": 0}, {"td_ns": 400.0, "td_clear_ns": None, "restart_pct": None}, tol=trip),
         Case("ready trip: no bias (i_f 0.2 uA) gives no value", "vbr_ready_trip", "fake_ready.spice",
-             {"if": "0.2u"}, {"x_c": None, "x_cf": None, "td_ns": None, "td_clear_ns": None}),
+             {"if": "0.2u"}, {"x_c": None, "x_cf": None, "td_ns": None, "td_clear_ns": None, "t_loss_ns": None,
+                              "low_set": None, "set_v": None}),
         Case("ready trip: coarse detection never rising gives no value", "vbr_ready_trip", "fake_ready.spice",
-             {"xc": 1.5, "xcf": 1.4}, {"x_c": None, "t_c_ns": None, "td_ns": None}),
+             {"xc": 1.5, "xcf": 1.4}, {"x_c": None, "t_c_ns": None, "td_ns": None, "t_loss_ns": None,
+                                      "low_set": 0.0, "low_crs": 0.0, "set_v": None}),
+        Case("ready trip: h never good: no delay, no loss figure, no set", "vbr_ready_trip", "fake_ready.spice",
+             {"vhs": 2.0}, {"x_c": 0.7e-6 / i_f, "td_ns": None, "td_clear_ns": None, "t_loss_ns": None,
+                            "low_set": 0.0, "low_crs": 1.0, "set_v": None}, tol=trip),
+        Case("ready trip: h good from 1.1 V sets ready on a starved replica", "vbr_ready_trip", "fake_ready.spice",
+             {"vhs": 1.1}, {"low_set": 1.0, "low_crs": 1.0, "set_v": ramp_set(1.1, 400e-9)}, tol=trip),
+        Case("ready trip: h good from 1.75 V sets ready on a full replica", "vbr_ready_trip", "fake_ready.spice",
+             {"vhs": 1.75}, {"low_set": 0.0, "low_crs": 1.0, "set_v": ramp_set(1.75, 400e-9), "set_pct": 100.0},
+             tol=trip),
         Case("ready trip: the core's ve2 open must fail", "vbr_ready_trip", "fake_ready.spice", {},
              {"x_c": (0.6, 0.8), "td_ns": (0, None)}, drop=("R3 ve2",), fails=True),
+        Case("ready trip: vbr_sgood missing must fail", "vbr_ready_trip", "fake_ready.spice", {},
+             {"low_set": (None, 0), "restart_pct": (90, None)}, drop=(".subckt vbr_sgood",), fails=True),
     ]
     # wake: en reaches half the supply at the pin at about 1.0005 us (1 ns edge, 1 kohm, 10 fF);
     # each output's current reaches its next stage through 10 kohm and 0.5 pF, 5 ns later
@@ -409,28 +435,35 @@ def cases():
                           tol={"pm_deg": 5e-3, "ugf_mhz": 5e-3, "a0_db": 5e-3, "master_ua": 1e-3}))
     found.append(Case("loop: master 0.2 uA gives no value", "loop", "fake_loop.spice", {"im0": "0.2u"}, {"pm_deg": None}))
     # sgood: the supply falls from 1.8 V at 20 us to 1.2 V at 120 us and rises back at 220 us;
-    # lowv is high from tlr to tlf, so the trips are the supply at those moments
+    # ready is high from tra to tfa and from trb on, so the trips are the supply at those moments
     fall_v = lambda t: 1.8 - 0.6 * (t - 20e-6) / 100e-6
     rise_v = lambda t: 1.2 + 0.6 * (t - 120e-6) / 100e-6
     tol = {"trip_fall_v": 1e-3, "trip_rise_v": 1e-3, "hyst_mv": 2e-2, "hold_pct": 1e-3, "i_on_ua": 1e-3,
            "i_off_na": 1e-3, "master_ua": 1e-3}
     found += [
-        Case("sgood: trips at 1.50 V down and 1.56 V up, master 2 % low at the trip", "vbr_sgood", "fake_sgood.spice",
-             {"tlr": "70u", "tlf": "180u", "dh": 0.02, "tdrop": "60u"},
+        Case("sgood: ready falls at 1.50 V and rises at 1.56 V, master 2 % low at the fall", "vbr_sgood",
+             "fake_sgood.spice", {"tfa": "70u", "trb": "180u", "dh": 0.02, "tdrop": "60u"},
              {"trip_fall_v": fall_v(70e-6), "trip_rise_v": rise_v(180e-6), "hyst_mv": 1000 * (rise_v(180e-6) - fall_v(70e-6)),
               "hold_pct": 98.0, "i_on_ua": 0.15, "i_off_na": 2.0, "master_ua": 1.0}, tol=tol),
-        Case("sgood: an early fall trip and a late rise give a negative hysteresis", "vbr_sgood", "fake_sgood.spice",
-             {"tlr": "45u", "tlf": "150u", "ion": "0.3u", "ioff": "5n"},
+        Case("sgood: an early fall and an early rise give a negative hysteresis", "vbr_sgood", "fake_sgood.spice",
+             {"tfa": "45u", "trb": "150u", "ion": "0.3u", "ioff": "5n"},
              {"trip_fall_v": fall_v(45e-6), "trip_rise_v": rise_v(150e-6), "hyst_mv": 1000 * (rise_v(150e-6) - fall_v(45e-6)),
               "hold_pct": 100.0, "i_on_ua": 0.3, "i_off_na": 5.0}, tol=tol),
-        Case("sgood: lowv never high gives no trip", "vbr_sgood", "fake_sgood.spice", {"tlr": "300u", "tlf": "310u"},
-             {"trip_fall_v": None, "hold_pct": None, "trip_rise_v": None, "hyst_mv": None, "i_on_ua": 0.15}),
-        Case("sgood: lowv still high at the end gives no rise trip", "vbr_sgood", "fake_sgood.spice", {"tlr": "70u", "tlf": "240u"},
+        Case("sgood: a dip at 40 us is the first fall, the rise at 180 us the last rise", "vbr_sgood", "fake_sgood.spice",
+             {"tgl": "40u", "dh": 0.02, "tdrop": "50u"},
+             {"trip_fall_v": fall_v(40e-6), "hold_pct": 100.0, "trip_rise_v": rise_v(180e-6)}, tol=tol),
+        Case("sgood: a fall in the wake-up reads the top supply", "vbr_sgood", "fake_sgood.spice",
+             {"tfa": "5u"}, {"trip_fall_v": 1.8, "hold_pct": 100.0, "trip_rise_v": rise_v(180e-6)}, tol=tol),
+        Case("sgood: ready never falling gives no trip", "vbr_sgood", "fake_sgood.spice", {"tfa": "300u", "trb": "310u"},
+             {"trip_fall_v": None, "hold_pct": None, "trip_rise_v": None, "hyst_mv": None, "i_on_ua": 0.15}, tol=tol),
+        Case("sgood: ready never rising gives no trip", "vbr_sgood", "fake_sgood.spice",
+             {"tra": "300u", "tfa": "310u", "trb": "320u"}, {"trip_fall_v": None, "hold_pct": None, "trip_rise_v": None}),
+        Case("sgood: ready still low at the end gives no rise trip", "vbr_sgood", "fake_sgood.spice", {"trb": "240u"},
              {"trip_fall_v": fall_v(70e-6), "trip_rise_v": None, "hyst_mv": None}, tol=tol),
         Case("sgood: master 0.2 uA gives no value", "vbr_sgood", "fake_sgood.spice", {"im0": "0.2u"},
              {"trip_fall_v": None, "hold_pct": None, "trip_rise_v": None, "i_on_ua": None, "i_off_na": None}),
-        Case("sgood: the lone gate missing must fail", "vbr_sgood", "fake_sgood.spice", {}, {}, drop=(".subckt vbr_sgood",),
-             fails=True),
+        Case("sgood: the lone vbr_sgood missing must fail", "vbr_sgood", "fake_sgood.spice", {}, {},
+             drop=(".subckt vbr_sgood",), fails=True),
     ]
     return found
 
