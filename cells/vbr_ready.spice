@@ -59,7 +59,7 @@ XL3N good loss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd
 * loss filter: a loss of h or coarse detection clears the store only once it outlasts the
 * overshoot; res_high_po into a mim, fed through a pfet that good opens, emptied while good
 XFS ft good vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* rf: 0.35 x 1800 um, 1.7 Mohm; cf 20 x 20 um, 0.8 pF: about 1.5 us at tt
+* rf: 0.35 x 1800 um, 1.7 Mohm; cf 20 x 20 um, 0.8 pF: 1.21 (ss_hot) to 2.03 us (ss_cold)
 XRF ft cf vss sky130_fd_pr__res_high_po w=0.35 l=1800
 XCF cf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XFE cf good vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
