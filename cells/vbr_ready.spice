@@ -4,11 +4,11 @@
 XCT tc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pair: five units on va against eight on vb, n (kT/q) ln 1.6: trips near 0.7 of final
 * W2 L2 lvt units, own draws: lvt for va at 0.8 V cold; W4 L4 units slowed va, vb to 1.4x peaks
-XMA1 za va tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA2 za va tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA3 za va tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA4 za va tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA5 za va tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA1 z va tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA2 z va tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA3 z va tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA4 z va tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA5 z va tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB1 yb vb tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2 yb vb tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB3 yb vb tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -18,12 +18,12 @@ XMB6 yb vb tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 XMB7 yb vb tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB8 yb vb tc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * load: pfet_01v8 W2 L4, 5.86 mV um; the lvt's 10.9 would need four times the gate
-* diode on the vb side: a starved diode hands its current to the va side, so za falls, not coarse
+* diode on the vb side: a starved diode hands its current to the va side, so z falls, not coarse
 XPB yb yb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPA za yb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* level shift: a pfet on za against a 0.4 bias copy, so crs rises fast; y2 high at zero bias
-* y2 held high while not running; za needs no clamp, so no recovery after a clear
-XLP y2 za vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPA z yb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* level shift: a pfet on z against a 0.4 bias copy, so crs rises fast; y2 high at zero bias
+* y2 held high while not running; z needs no clamp, so no recovery after a clear
+XLP y2 z vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XLN y2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XLR y2 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * crs = not y2
@@ -112,7 +112,7 @@ XO2M ready fclr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 p
 * nrun lifted with a fast supply ramp before the pfets conduct (fs -40 C): 6 x 6 um, 70 fF
 XCN vdd nrun sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * wire loads (estimates)
-Cwz za vss 5f
+Cwz z vss 5f
 Cwy y2 vss 3f
 Cwc crs vss 10f
 Cwk clr vss 8f
