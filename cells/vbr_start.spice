@@ -56,8 +56,8 @@ XCK kick e4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XKR kick kg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * steal: W8 L1 is 5.7x mnd (L1 has the higher threshold); injector x steal 5.7 > 2
 XKS kick nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* injector: 1:1 with the kick diode, 0.4 to 1.5 uA from vg; at half, ss_hot woke at 3.6 us
-XINJ vg kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* injector: half the kick diode, 0.20 to 0.74 uA from vg over the corners (row inject, at most 0.8)
+XINJ vg kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * boost line: its own bounded pull-up into the boost diode, which the ota's boost tail copies
 XIPB boost kg vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XBD boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,9 +69,10 @@ XIR re boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.4
 * re reset in power-down
 XRE re pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * the replica steals the boost line, latched until coarse or power-down, down to a floor:
-* xrs into a W16 diode keeps part of the boost until coarse; a full stop left ss_hot at 3.1 us
+* xrs into a W32 diode keeps part of the boost until coarse; a full stop left ss_hot at 3.1 us,
+* and W16 with the half injector peaked at 1.65 of final at ff_cold
 XRS boost re rsd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSD rsd rsd vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRSD rsd rsd vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * sense floor: 7x the kick diode, beats the sense copy while the kick line is up
 XFL isense kick vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * regulation check: 0.75x mnd; outgrows the sense copy when mn leaves saturation

@@ -30,18 +30,17 @@ set cols {
   {{XS1 0.84 0.5 s1p en vdd}}      {{XS4 0.42 0.5 s1n en vss}}
   {{XS2 0.84 0.5 e1 en s1p}}       {{XS3 0.42 0.5 e1 en s1n}}
   {{XS5 0.42 0.5 s1p e1 vss}}      {{XS6 0.42 0.5 s1n e1 vdd}}
-  {{XB2P 1.68 0.5 b2p e1 vdd}}     {{XB2N 0.84 0.5 pdb e1 vss}}
-  {{XB2Q 1.68 0.5 pdb lowv b2p}}   {{XB2M 0.84 0.5 pdb lowv vss}}
+  {{XB2P 1.68 0.5 pdb e1 vdd}}     {{XB2N 0.84 0.5 pdb e1 vss}}
   {{XB3P 1.68 0.5 pd pdb vdd}}     {{XB3N 0.84 0.5 pd pdb vss}}
   {{XG1P 0.84 0.5 g1 pd vdd}}      {{XG1N 0.42 0.5 kgb pd vss}}
   {{XG2P 0.84 0.5 kgb crs g1}}     {{XG2N 0.42 0.5 kgb crs vss}}
   {{XG3P 0.84 0.5 kg kgb vdd}}     {{XG3N 0.42 0.5 kg kgb vss}}
   {{XIPB 0.6 16 boost kg vdd} {XMR 2 1 re vo vdd 2}}
                                    {{XBR 0.42 1 boost kg vss} {XBD 2 2 boost boost vss}
-                                    {XRSD 2 2 rsd rsd vss 8} {XRS 2 0.5 boost re rsd}
+                                    {XRSD 4 2 rsd rsd vss 8} {XRS 2 0.5 boost re rsd}
                                     {XIR 0.42 2 re boost vss} {XRE 0.42 1 re pd vss}}
   {{XIPU 0.6 16 kick kg vdd} XCK}  {{XKR 0.42 1 kick kg vss} {XKS 2 1 kick nd vss 4}
-                                    {XKD 2 2 kick kick vss} {XINJ 2 2 vg kick vss}
+                                    {XKD 2 2 kick kick vss} {XINJ 1 2 vg kick vss}
                                     {XFL 2 1 isense kick vss 5} {XRG 1.5 2 isense nd vss}
                                     {XSR 0.42 1 isense pd vss}}
   {{XT1 0.42 1 t1p isense vdd}}    {{XT4 0.42 1 t1n isense vss}}
@@ -51,18 +50,23 @@ set cols {
   {{XR2P 1.68 0.5 nrun run vdd}}   {{XR2N 0.42 0.5 nrun run r2n}}
   {}                               {{XR2M 0.42 0.5 r2n run vss}}
   {{XR3P 0.84 0.5 park run vdd}}   {{XR3N 0.42 0.5 park run vss}}
+  {{XA1P 0.84 0.5 a1 pd vdd}}      {{XA1N 0.42 0.5 ran pd vss}}
+  {{XA2P 0.84 0.5 ran ranb a1}}    {{XA2N 0.42 0.5 ran ranb vss}}
+  {{XA3P 0.84 0.5 a3 run vdd}}     {{XA3N 0.42 0.5 ranb run vss}}
+  {{XA4P 0.84 0.5 ranb ran a3}}    {{XA4N 0.42 0.5 ranb ran vss}}
   {{XH1P 0.84 0.5 h1 pd vdd}}      {{XH1N 0.42 0.5 cvs pd vss}}
-  {{XH2P 0.84 0.5 cvs run h1}}     {{XH2N 0.42 0.5 cvs run vss}}
+  {{XH2P 0.84 0.5 cvs ran h1}}     {{XH2N 0.42 0.5 cvs ran vss}}
   {{XB4P 0.42 2 e4 pd vdd}}        {{XB4N 0.42 2 e4 pd vss}}
   {{XB5P 1.68 0.5 xk e4 vdd}}      {{XB5N 0.84 0.5 xk e4 vss}}
-  {{XCP 0.42 1 cv pdb vdd}}        {{XCS 0.84 0.5 cv cvs vg}}
+  {{XCP 0.42 1 cv cvs vdd}}        {{XCS 0.84 0.5 cv cvs vg}}
 }
 # channel tracks, top to bottom (nets on one track never overlap); a pfet's stub must
 # end above an nfet's stub in the same place: kick over nd, s1p over s1n, vss over vdd
-# vg between vss and vdd, no switching net beside it; isense and kick beside short nets only
-set tracks {{vo e4 cv} b2p {kg s1p run g1 t1p} park {nrun xk} pdb {lowv rsd h1} pd {kgb t1n}
-  {s1n re} {kick crs} {boost e1} vss vg vdd {nd r2n cvs} {en n1} isense}
-set ports {vdd vss en vg nd vo isense pd pdb nrun park kick boost crs lowv}
+# a1 over ran and a3 over ranb; vg between vss and vdd, no switching net beside it; isense
+# and kick beside short nets only
+set tracks {{vo e4 cv} {a1 a3 h1} {kg s1p run g1 t1p} park {nrun xk} pdb {rsd ran} pd
+  {kgb t1n ranb} {s1n re} {kick crs} {boost e1} vss vg vdd {nd r2n cvs} {en n1} isense}
+set ports {vdd vss en vg nd vo isense pd pdb nrun park kick boost crs}
 set lvt {XMR}
 # kick, boost and isense pinned at their own devices: short tracks, less load
 set inner {kick boost isense}

@@ -202,6 +202,40 @@ def bump_peak(pk, tau=0.5e-6):
     return x * (1 + pk - pk / 100e-9 * 5e-9 * math.log(2))
 
 
+def fake_startup(vdd, en, t0, t1, vsgth=1.5, tau=0.5e-6, rth=0.95, pk=0.0, tpk=2.1e-6, x0=0.0, tstart=0.0,
+                 tev=None, peak_from=0.0, dt=0.1e-9):
+    """fake_startup.spice worked out by steps: x follows the supply through tau while en and the
+    supply are above vsgth; each output is x / vdd (1 + bump) seen through its pin's 5 ns pole;
+    ready is x above rth of the supply. Figures as the startup bench takes them, with the window
+    opening at ready's first clear after tstart when tstart > 0."""
+    n = int(round((t1 - t0) / dt))
+    k = 1 - math.exp(-dt / tau)
+    kp = 1 - math.exp(-dt / 5e-9)
+    x, y = x0, (x0 / vdd(t0) if vdd(t0) > 0 else 0.0)
+    ts, ys, rs = [], [], []
+    for i in range(n + 1):
+        t = t0 + i * dt
+        v = vdd(t)
+        bump = max(0.0, pk * (1 - abs(t - tpk) / 100e-9))
+        s = x / max(v, 1e-3) * (1 + bump)
+        ts.append(t); ys.append(y); rs.append(x > rth * v)
+        xin = v if (en(t) and v > vsgth) else 0.0
+        x += (xin - x) * k
+        y += (s - y) * kp
+    tst = tstart
+    if tstart > 0:
+        tst = next(t for t, r in zip(ts, rs) if t >= tstart and not r)
+    win = [(t, y, r) for t, y, r in zip(ts, ys, rs) if t >= tst]
+    t90 = max(t for t, y, r in win if y < 0.9)
+    trh = min(t for t, y, r in win if r)
+    tout = max(t for t, y, r in win if abs(y - 1) > 0.02)
+    rises = [b[0] for a, b in zip(win, win[1:]) if b[2] and not a[2]]
+    tw = max([tout] + rises)
+    us = max(0.0, (tw - tev) * 1e6) if tev is not None else None
+    return {"us": us, "margin_ns": (trh - t90) * 1e9,
+            "peak": max(y for t, y, r in win if t >= peak_from)}
+
+
 def cases():
     found = []
     zero = {f"ek{k}": 0 for k in range(1, 9)}
@@ -381,22 +415,63 @@ def cases():
     ]
     # startup: outputs follow en through an RC of 0.5 us; ready when x passes 95 % (1 ns edge case)
     tau = 0.5e-6
+    fs = "fake_startup.spice"
     found += [
-        Case("startup: RC outputs, ready at 95 %", "startup", "fake_wake.spice", {"mode": 1, "tau": "0.5u", "rth": 0.95},
+        Case("startup: RC outputs, ready at 95 %", "startup", fs, {"tau": "0.5u", "rth": 0.95},
              {"case_us_en1_q0": rc_times(tau, 0.98) * 1e6,
               "case_margin_ns_en1_q0": (rc_times(tau, 0.95) - rc_times(tau, 0.90)) * 1e9},
              tol={"case_us_en1_q0": 5e-3, "case_margin_ns_en1_q0": 1e-2}),
-        Case("startup: ready at 85 %, before the outputs reach 90 %, fails", "startup", "fake_wake.spice",
-             {"mode": 1, "tau": "0.5u", "rth": 0.85},
+        Case("startup: ready at 85 %, before the outputs reach 90 %, fails", "startup", fs,
+             {"tau": "0.5u", "rth": 0.85},
              {"case_margin_ns_en1_q0": (rc_times(tau, 0.85) - rc_times(tau, 0.90)) * 1e9, "worst_us": None},
              tol={"case_margin_ns_en1_q0": 1e-2}),
-        Case("startup: master 0.2 uA gives no value", "startup", "fake_wake.spice",
-             {"mode": 1, "im0": "0.2u"}, {"worst_us": None, "peak_ratio": None}),
+        Case("startup: master 0.2 uA gives no value", "startup", fs,
+             {"im0": "0.2u"}, {"worst_us": None, "peak_ratio": None}),
         PeakCase("startup: a bump of 0.5 at 2.1 us; peak_ratio the worst case, neither first nor last",
-                 "startup", "fake_wake.spice", {"mode": 1, "tau": "0.5u", "rth": 0.95, "pk": 0.5},
-                 {"case_peak_en1_q0": bump_peak(0.5), "case_peak_pd100": 1.0}),
-        PeakCase("startup: a bump of 0.25 (a factor of 2 shows)", "startup", "fake_wake.spice",
-                 {"mode": 1, "tau": "0.5u", "rth": 0.95, "pk": 0.25}, {"case_peak_en1_q0": bump_peak(0.25)}),
+                 "startup", fs, {"tau": "0.5u", "rth": 0.95, "pk": 0.5},
+                 {"case_peak_en1_q0": bump_peak(0.5), "case_peak_pd100": 1.0, "case_peak_pd3u": 1.0}),
+        PeakCase("startup: a bump of 0.25 (a factor of 2 shows)", "startup", fs,
+                 {"tau": "0.5u", "rth": 0.95, "pk": 0.25}, {"case_peak_en1_q0": bump_peak(0.25)}),
+    ]
+    # the power-downs: en falls at 10 us for 0.3 and 3 us; x decays and restarts on en's rise
+    for name, width in (("pd300", 0.3e-6), ("pd3u", 3e-6)):
+        want = fake_startup(lambda t: 1.8, lambda t: not (10.0005e-6 < t < 10.0015e-6 + width), 0.0, 25.3e-6 + width - 0.3e-6,
+                            x0=1.8, tstart=10e-6, tev=10.0015e-6 + width)
+        found.append(Case(f"startup: {name}, the restart from en's rise", "startup", fs, {},
+                          {f"case_us_{name}": want["us"], f"case_margin_ns_{name}": want["margin_ns"]},
+                          tol={f"case_us_{name}": 5e-3, f"case_margin_ns_{name}": 2e-2}))
+    # ramp peaks count from half the final supply (10 us ramp: 0.9 V at 5.1 us); the stand-in's
+    # outputs live at any supply (vsgth 0), a bump of 0.5 before and after that moment
+    ramp10 = lambda t: min(max((t - 100e-9) / 10e-6, 0.0), 1.0) * 1.8
+    after = fake_startup(ramp10, lambda t: True, 0.0, 26e-6, vsgth=0.0, pk=0.5, tpk=5.3e-6, peak_from=5.1e-6)
+    found += [
+        Case("startup: ramp10, a bump before half supply does not count", "startup", fs,
+             {"vsgth": 0, "pk": 0.5, "tpk": "4.9u"}, {"case_peak_ramp10_q0": 1.0}, tol=3e-3),
+        Case("startup: ramp10, a bump after half supply counts", "startup", fs,
+             {"vsgth": 0, "pk": 0.5, "tpk": "5.3u"}, {"case_peak_ramp10_q0": after["peak"]}, tol=3e-3),
+    ]
+    # the sags: 1.8 V at 2 us down to 1.2 V at 22 us and back at 42 us; the stand-in's outputs die
+    # below vsgth and restart from zero above it; with ran forced high, kcv (1 - cv / vdd) is a
+    # bump at 43.1 us, so only sag_cv0 (cv forced to 0) shows it
+    sag = lambda t: 1.8 if t < 2e-6 else (1.8 - 0.6 * (t - 2e-6) / 20e-6 if t < 22e-6 else
+                                          (1.2 + 0.6 * (t - 22e-6) / 20e-6 if t < 42e-6 else 1.8))
+    late = fake_startup(sag, lambda t: True, 0.0, 57e-6, vsgth=1.79, x0=1.8, tstart=2e-6, tev=42e-6)
+    stale = fake_startup(sag, lambda t: True, 0.0, 57e-6, x0=1.8, tstart=2e-6, tev=42e-6, pk=0.3, tpk=43.1e-6)
+    flat = fake_startup(sag, lambda t: True, 0.0, 57e-6, x0=1.8, tstart=2e-6, tev=42e-6)
+    stol = {"case_us_sag_cv0": 5e-3, "case_us_sag_cvdd": 5e-3, "case_margin_ns_sag_cv0": 4e-2,
+            "case_margin_ns_sag_cvdd": 4e-2}
+    found += [
+        Case("startup: sags, outputs restart at 1.79 V on the return", "startup", fs, {"vsgth": 1.79},
+             {"case_us_sag_cv0": late["us"], "case_margin_ns_sag_cv0": late["margin_ns"],
+              "case_us_sag_cvdd": late["us"], "case_margin_ns_sag_cvdd": late["margin_ns"]}, tol=stol),
+        PeakCase("startup: sag_cv0, a stale cv of 0 bumps the outputs by 0.3 (worst, next to last)", "startup", fs,
+                 {"kcv": 0.3}, {"case_peak_sag_cv0": stale["peak"], "case_peak_sag_cvdd": flat["peak"]}),
+        Case("startup: sags, ready never clearing gives no value", "startup", fs, {"vsgth": 0},
+             {"case_us_sag_cv0": None, "case_us_sag_cvdd": None, "worst_us": None, "peak_ratio": None}),
+        Case("startup: sags, a run not steady before the sag gives no value", "startup", fs,
+             {"pk": 0.1, "tpk": "1.9u"}, {"case_us_sag_cv0": None, "worst_us": None}),
+        Case("startup: the start-up's cv missing must fail", "startup", fs, {},
+             {"worst_us": (0, None)}, drop=("Ccv", "Rcv"), fails=True),
     ]
     # loop: Tian's double injection against the stand-in's known return ratio; a finite load
     # at the break (rld) is where a voltage injection alone would read wrong
