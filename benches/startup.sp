@@ -15,9 +15,11 @@ startup: start-up of vasbiasref from zero current, worst of seventeen cases
 * The sag cases start from an operating point with en high and the loop running, the store and
 * the latch ran set and cv forced by .ic: a case that woke from power-down would pre-charge cv
 * itself and leave it at vdd, so the forced charge must be on cv when the steady run starts.
-* XCP then holds cv at vdd, and XCS must stay open while running falls and returns on the sag;
-* a switch that followed running would join cv to vg there (design review S10). The case fails
-* unless the run before the sag is steady (every output within 2 % and ready high).
+* XCP, on while cv is off vg, takes cv to vdd within about 0.3 us; XCS must stay open while
+* running falls and returns on the sag. A switch that followed running would join cv to vg
+* there, and a cv left floating while running would keep the forced charge until then
+* (design review S10). The case fails unless the run before the sag is steady (every output
+* within 2 % and ready high over the 0.5 us before it).
 * With xramp > 0 (make crossings) only two other cases run, supply and en ramping together in
 * xramp: rampx_q0 and rampx_q1, stores as in ramp1_q0 and ramp1_q1.
 * The event is en at the pin (50 % of the supply) for the edge cases, its last rise for the

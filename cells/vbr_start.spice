@@ -69,8 +69,8 @@ XIR re boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.4
 * re reset in power-down
 XRE re pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * the replica steals the boost line, latched until coarse or power-down, down to a floor:
-* xrs into a W32 diode keeps part of the boost until coarse; a full stop left ss_hot at 3.1 us,
-* and W16 with the half injector peaked at 1.65 of final at ff_cold
+* xrs into a W32 diode keeps part of the boost until coarse; a full stop left ss_hot at 3.1 us;
+* with the half injector W16 peaked at 1.65 of final at ff_cold, W64 left ss_cold's ramp at 5.2 us
 XRS boost re rsd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRSD rsd rsd vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * sense floor: 7x the kick diode, beats the sense copy while the kick line is up
