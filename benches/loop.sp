@@ -41,18 +41,21 @@ vasbiasref loop bench: core loop gain by Tian's double injection at the running 
 .param vload=0.6
 * Nodesets for the AC operating point, filled in from the transient (zero until then): the
 * loop's analog nodes, the nets between the blocks, and the latch nodes of vbr_start and
-* vbr_ready (n1, run, kg, cv, xk, e4; z, clr, q, qb): without these the operating point landed on
-* the zero-current state at tt and ss_cold. A renamed node makes ngspice's meas fail, which
-* fails the bench.
+* vbr_ready (n1, run, kg, cv, xk, e4; z, clr, q, qb), and vbr_ota's nz and bn: without these the
+* operating point landed on the zero-current state at tt and ss_cold. Revision 3's latch nodes
+* (ran, ranb; fclr, sclr, cf, fn, good, loss; x, h) are left out: with them the operating point
+* failed at fs_cold (gmin and source stepping) and landed at zero current. A renamed node makes
+* ngspice's meas fail, which fails the bench.
 .param ns_va=0 ns_vb=0 ns_ve2=0 ns_vg=0 ns_nd=0 ns_voa=0 ns_vob=0 ns_nbias=0 ns_vcas=0
 + ns_vld=0 ns_tail=0 ns_pd=0 ns_pdb=0 ns_nrun=0 ns_park=0 ns_boost=0 ns_en=0 ns_crs=0
-+ ns_kick=0 ns_isense=0 ns_n1=0 ns_run=0 ns_kg=0 ns_cv=0 ns_xk=0 ns_e4=0 ns_z=0 ns_clr=0 ns_q=0 ns_qb=0
++ ns_kick=0 ns_isense=0 ns_n1=0 ns_run=0 ns_kg=0 ns_cv=0 ns_xk=0 ns_e4=0 ns_z=0 ns_clr=0 ns_q=0 ns_qb=0 ns_nz=0 ns_bn=0
 .nodeset v(va)={ns_va} v(vb)={ns_vb} v(ve2)={ns_ve2} v(vg)={ns_vg}
 + v(nd)={ns_nd} v(voa)={ns_voa} v(vob)={ns_vob} v(nbias)={ns_nbias} v(vcas)={ns_vcas}
 + v(vld)={ns_vld} v(xota.tail)={ns_tail} v(pd)={ns_pd} v(pdb)={ns_pdb} v(nrun)={ns_nrun}
 + v(park)={ns_park} v(boost)={ns_boost} v(len)={ns_en} v(crs)={ns_crs}
 + v(kick)={ns_kick} v(isense)={ns_isense}
 + v(xstart.n1)={ns_n1} v(xstart.run)={ns_run} v(xstart.kg)={ns_kg} v(xstart.cv)={ns_cv} v(xstart.xk)={ns_xk} v(xstart.e4)={ns_e4} v(xready.z)={ns_z} v(xready.clr)={ns_clr} v(xready.q)={ns_q} v(xready.qb)={ns_qb}
++ v(xota.nz)={ns_nz} v(xota.bn)={ns_bn}
 .param top_on=1
 * Supply: Vdd feeds the fixture's vbr_top (off for the AC analysis), Vdl the probed assembly.
 Vdd vdd 0 {vdd*top_on}
@@ -137,7 +140,7 @@ Vltst lntst 0 0.9
 .control
 * ---- 1. Wake-up and the small step, in one transient.
 save va vb ve2 vg nd voa vob nbias vcas vld xota.tail pd pdb nrun
-+ park boost crs len kick isense xstart.n1 xstart.run xstart.kg xstart.cv xstart.xk xstart.e4 xready.z xready.clr xready.q xready.qb rr0 xdut.vb xdut.xbias.ve2
++ park boost crs len kick isense xstart.n1 xstart.run xstart.kg xstart.cv xstart.xk xstart.e4 xready.z xready.clr xready.q xready.qb rr0 xdut.vb xdut.xbias.ve2 xota.nz xota.bn
 tran 2n 25u 0 2n
 let imaster = (v(vb)-v(ve2))*1e-6/v(rr0)
 let itop = (v(xdut.vb)-v(xdut.xbias.ve2))*1e-6/v(rr0)
@@ -176,6 +179,8 @@ meas tran x_z find v(xready.z) at=14.9u
 meas tran x_clr find v(xready.clr) at=14.9u
 meas tran x_q find v(xready.q) at=14.9u
 meas tran x_qb find v(xready.qb) at=14.9u
+meas tran x_nz find v(xota.nz) at=14.9u
+meas tran x_bn find v(xota.bn) at=14.9u
 let mtr = im_tr*1e6
 echo "master_tran_ua = $&mtr"
 * The assembly against the fixture's vbr_top, same stimulus, same time.
@@ -248,6 +253,8 @@ alterparam ns_z = $&x_z
 alterparam ns_clr = $&x_clr
 alterparam ns_q = $&x_q
 alterparam ns_qb = $&x_qb
+alterparam ns_nz = $&x_nz
+alterparam ns_bn = $&x_bn
 alterparam top_on = 0
 reset
 op

@@ -1,5 +1,6 @@
 wake: wake-up of vasbiasref from power-down, en rising with a 1 ns edge
-* Prints wake_us, ready_margin_ns, startup_pct, peak_ratio, trip_pct and master_ua.
+* Prints wake_us, ready_margin_ns, startup_pct, peak_ratio, trip_pct, undershoot_pct,
+* ready_falls and master_ua.
 * The macro starts from its own operating point with en low (power-down); en rises at
 * 1 us with a 1 ns edge through the fixture's 1 kohm; the run ends 15 us after en.
 *   final_k         mean of output k over the last 1 us (15 to 16 us)
@@ -9,6 +10,10 @@ wake: wake-up of vasbiasref from power-down, en rising with a 1 ns edge
 *   startup_pct     the injector's current, mean over 8 to 10 us after en, over the master
 *   peak_ratio      the largest output current over its own final
 *   trip_pct        the mean of the outputs at ready's first rise, in % of their finals
+*   undershoot_pct  after the first peak (the top of the first excursion of any output above
+*                   its final), the deepest fall of any output below its own final, in % of
+*                   final; 0 if none falls below, or none ever rises above its final
+*   ready_falls     the falls of ready after its first rise, to the end of the run
 * Every figure is none when the master current is below 0.3 uA or ready never rises.
 * The injector current is read from a replica of vbr_start's XINJ (nfet_01v8 W 2 L 2) whose gate
 * and drain follow the kick line and vg: extraction renumbers the macro's own devices.
@@ -160,6 +165,26 @@ if ok > 0.5
   let sel = time eq tr1
   let smean = (s1 + s2 + s3 + s4 + s5 + s6 + s7 + s8)/8
   let trip_pct = 100*vecmax(smean*sel)
+  * first peak: the top of smax between its first rise past 1 and its next fall below 1
+  let up = smax ge 1
+  let upr = (up[1,n-1] - up[0,n-2]) gt 0.5
+  let tup = vecmin(tr*upr + big*(1-upr))
+  let dnr = (up[0,n-2] - up[1,n-1]) gt 0.5
+  let dna = dnr*(tr gt tup)
+  let tdn = vecmin(tr*dna + big*(1-dna))
+  let undershoot_pct = 0
+  if tup < 0.99
+    let win = (time ge tup)*(time le tdn)
+    let pkv = vecmax(smax*win)
+    let pks = win*(smax ge pkv)
+    let tpk = vecmin(time*pks + big*(1-pks))
+    let aft = time gt tpk
+    let undershoot_pct = 100*vecmax((1 - smin)*aft)
+  end
+  * falls of ready after its first rise
+  let rdn = (r[0,n-2] - r[1,n-1]) gt 0.5
+  let rdn = rdn*(tr gt tr1)
+  let ready_falls = mean(rdn)*length(rdn)
   * waveform for the datasheet's plot (make datasheet-plots)
   wrdata wake_wave.txt smin smax v(ready) v(en)
   print wake_us
@@ -167,12 +192,16 @@ if ok > 0.5
   print startup_pct
   print peak_ratio
   print trip_pct
+  print undershoot_pct
+  print ready_falls
 else
   echo "wake_us = none"
   echo "ready_margin_ns = none"
   echo "startup_pct = none"
   echo "peak_ratio = none"
   echo "trip_pct = none"
+  echo "undershoot_pct = none"
+  echo "ready_falls = none"
 end
 .endc
 .end

@@ -373,11 +373,43 @@ def cases():
         Case("wake: ready before 90 % gives a negative margin", "wake", "fake_wake.spice",
              base | {"tr1": "2.0u"}, {"ready_margin_ns": (2.0e-6 + 0.5e-9 - t90) * 1e9}, tol=tol),
         Case("wake: ready never rising gives no value", "wake", "fake_wake.spice",
-             base | {"tr1": "20u", "tr2": "21u", "tr3": "22u"}, {"wake_us": None, "ready_margin_ns": None}),
+             base | {"tr1": "20u", "tr2": "21u", "tr3": "22u"},
+             {"wake_us": None, "ready_margin_ns": None, "undershoot_pct": None, "ready_falls": None}),
         Case("wake: master 0.2 uA gives no value", "wake", "fake_wake.spice", base | {"im0": "0.2u"},
-             {"wake_us": None, "ready_margin_ns": None, "startup_pct": None}),
+             {"wake_us": None, "ready_margin_ns": None, "startup_pct": None, "undershoot_pct": None,
+              "ready_falls": None}),
         Case("wake: the injector missing must fail", "wake", "fake_wake.spice", base,
              {"wake_us": (None, 5.0), "startup_pct": (None, 2.0)}, drop=("Vbo kick",), fails=True),
+    ]
+    # undershoot: the pwl's dip after the peak, less what the 5 ns output pole rounds off its
+    # corner (a ramp of slope a down, then b up: y_min = x_min + b lag ln((a + b) / b))
+    def dip(peak, low, t1, t2, t3):
+        a, b = (peak - low) / (t2 - t1), (1 - low) / (t3 - t2)
+        return 100 * ((1 - low) - b * lag * math.log((a + b) / b))
+    tol = {"undershoot_pct": 1e-3, "ready_falls": 1e-6}
+    found += [
+        Case("wake: no dip after the peak gives 0, not the rise; one fall of ready", "wake", "fake_wake.spice", base,
+             {"undershoot_pct": 0.0, "ready_falls": 1.0}, tol=tol),
+        Case("wake: a dip to 0.97 after the peak", "wake", "fake_wake.spice", base | {"ua": 0.97},
+             {"undershoot_pct": dip(1.10, 0.97, 2.5e-6, 3.5e-6, 4.5e-6)}, tol=tol),
+        Case("wake: output 2 dips to 0.95, the others to 0.97 (worst first)", "wake", "fake_wake.spice",
+             base | {"ua": 0.97, "ub": 0.95, "kb": 2},
+             {"undershoot_pct": dip(1.10, 0.95, 2.5e-6, 3.5e-6, 6.0e-6)}, tol=tol),
+        Case("wake: output 7 dips to 0.95, the others to 0.97 (worst last)", "wake", "fake_wake.spice",
+             base | {"ua": 0.97, "ub": 0.95, "kb": 7},
+             {"undershoot_pct": dip(1.10, 0.95, 2.5e-6, 3.5e-6, 6.0e-6)}, tol=tol),
+        Case("wake: output 7 dips to 0.99, the others to 0.97 (the seven are worst)", "wake", "fake_wake.spice",
+             base | {"ua": 0.97, "ub": 0.99, "kb": 7},
+             {"undershoot_pct": dip(1.10, 0.97, 2.5e-6, 3.5e-6, 4.5e-6)}, tol=tol),
+        Case("wake: ready falls twice after its first rise", "wake", "fake_wake.spice",
+             base | {"tr4": "5u", "tr5": "5.5u"}, {"ready_falls": 2.0}, tol=tol),
+        Case("wake: ready rising once and staying gives no fall", "wake", "fake_wake.spice",
+             base | {"tr2": "17u", "tr3": "18u"}, {"ready_falls": 0.0, "wake_us": (3.3e-6 + lag - ten) * 1e6},
+             tol=tol | {"wake_us": 2e-3}),
+        Case("wake: ready's driver missing gives no value", "wake", "fake_wake.spice", base | {"ua": 0.97},
+             {"undershoot_pct": (None, 1.0), "ready_falls": (0.0, 0.0)}, drop=("Bready",), fails=True),
+        Case("wake: the outputs' waveform missing must fail", "wake", "fake_wake.spice", base,
+             {"undershoot_pct": (None, 1.0), "ready_falls": (0.0, 0.0)}, drop=("Vsa sha",), fails=True),
     ]
     # startup: outputs follow en through an RC of 0.5 us; ready when x passes 95 % (1 ns edge case)
     tau = 0.5e-6

@@ -14,6 +14,9 @@ Vr vr vss 1.0
 Co vo vss {c0}
 Rt tail vss 1meg
 Rl vld vss 1meg
+* nodes that the loop bench reads for its nodesets
+Rnz nz vss 1meg
+Rbn bn vss 1meg
 .ends vbr_ota
 .subckt vbr_core va vb ve2 vss
 Va va vss 0.7
@@ -55,7 +58,7 @@ Rio6 iout6 vss 1meg
 Rio7 iout7 vss 1meg
 Rio8 iout8 vss 1meg
 .ends vbr_mirror
-.subckt vbr_start vdd vss en vg nd vo isense pd pdb nrun park kick boost crs lowv
+.subckt vbr_start vdd vss en vg nd vo isense pd pdb nrun park kick boost crs
 Rnr nrun vss 1meg
 Rbo boost vss 1meg
 Rcr crs vss 1meg
@@ -69,10 +72,10 @@ Rcv cv vss 1meg
 Rxk xk vss 1meg
 Re4 e4 vss 1meg
 .ends vbr_start
-.subckt vbr_sgood vdd vss en vg nd lowv
-Rlw lowv vss 1meg
+.subckt vbr_sgood vdd vss vg nd nrun h
+Rh h vss 1meg
 .ends vbr_sgood
-.subckt vbr_bias vdd vss en va vb vo nbias vcas pd pdb nrun boost crs icopy cgc
+.subckt vbr_bias vdd vss en va vb vo nbias vcas pd pdb nrun boost crs h icopy cgc
 + iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8
 + tbus1 tbus2 tbus3 tbus4 tbus5 tbus6 tbus7 tbus8
 + cgn1 cgn2 cgn3 cgn4 cgn5 cgn6 cgn7 cgn8
@@ -83,10 +86,10 @@ Xmirror vdd vss vg vo nd vcas nbias va vb isense icopy cgc
 + tbus1 tbus2 tbus3 tbus4 tbus5 tbus6 tbus7 tbus8
 + cgn1 cgn2 cgn3 cgn4 cgn5 cgn6 cgn7 cgn8
 + cgt1 cgt2 cgt3 cgt4 cgt5 cgt6 cgt7 cgt8 pd pdb park vbr_mirror
-Xstart vdd vss en vg nd vo isense pd pdb nrun park kick boost crs lowv vbr_start
-Xsgood vdd vss en vg nd lowv vbr_sgood
+Xstart vdd vss en vg nd vo isense pd pdb nrun park kick boost crs vbr_start
+Xsgood vdd vss vg nd nrun h vbr_sgood
 .ends vbr_bias
-.subckt vbr_ready vdd vss va vb nbias nrun pd ready crs
+.subckt vbr_ready vdd vss va vb nbias nrun pd h ready crs
 Rr ready vss 1meg
 Rz z vss 1meg
 Rclr clr vss 1meg
@@ -101,13 +104,13 @@ Ri itest vss 1g
 .ends vbr_tmux
 .subckt vbr_top vdd vss en tsel0 tsel1 tsel2 tsel3 ready
 + iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8 itest
-Xbias vdd vss en va vb vo nbias vcas pd pdb nrun boost crs icopy cgc
+Xbias vdd vss en va vb vo nbias vcas pd pdb nrun boost crs h icopy cgc
 + iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8
 + tbus1 tbus2 tbus3 tbus4 tbus5 tbus6 tbus7 tbus8
 + cgn1 cgn2 cgn3 cgn4 cgn5 cgn6 cgn7 cgn8
 + cgt1 cgt2 cgt3 cgt4 cgt5 cgt6 cgt7 cgt8 vbr_bias
 Xota vdd vss va vb vo vld nbias boost pd pdb vbr_ota
-Xready vdd vss va vb nbias nrun pd ready crs vbr_ready
+Xready vdd vss va vb nbias nrun pd h ready crs vbr_ready
 Xtmux vdd vss tsel0 tsel1 tsel2 tsel3 pd pdb vcas cgc
 + cgn1 cgn2 cgn3 cgn4 cgn5 cgn6 cgn7 cgn8
 + cgt1 cgt2 cgt3 cgt4 cgt5 cgt6 cgt7 cgt8
