@@ -56,8 +56,8 @@ XRSB rxb nrun vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XRMB rcas rcas rxb vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRNB rcas nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRPK rcas nrun 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* vg's gate load: the other twelve units
-Cwg rg 0 200f
+* vg's load: the other thirteen units' gates, 138 um2, two thirds of cox, and wire
+Cwg rg 0 0.8p
 Cwd rnd 0 5f
 Cwv rcas 0 40f
 Xsg vdd 0 rg rnd nrun h vbr_sgood
