@@ -15,7 +15,7 @@ wake: wake-up of vasbiasref from power-down, en rising with a 1 ns edge
 *                   final; 0 if none falls below, or none ever rises above its final
 *   ready_falls     the falls of ready after its first rise, to the end of the run
 * Every figure is none when the master current is below 0.3 uA or ready never rises.
-* The injector current is read from a replica of vbr_start's XINJ (nfet_01v8 W 2 L 2) whose gate
+* The injector current is read from a replica of vbr_start's XINJ (nfet_01v8 W 1 L 2) whose gate
 * and drain follow the kick line and vg: extraction renumbers the macro's own devices.
 Vdd vdd 0 {vdd}
 Ven enr 0 pwl(0 0 1u 0 1.001u {vdd})
@@ -30,7 +30,7 @@ Vt3 ts3r 0 0
 Brg rg 0 v=v(xdut.xbias.kick)
 Brd rdd 0 v=v(xdut.xbias.vg)
 Vri rdd rd 0
-XRI rd rg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRI rd rg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .control
 save v(vdd) v(en) v(ready) v(xdut.vb) v(xdut.xbias.ve2) v(rr0) vl1#branch vl2#branch vl3#branch vl4#branch vl5#branch vl6#branch vl7#branch vl8#branch vri#branch
 tran 2n 16u 0 2n

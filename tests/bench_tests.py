@@ -416,7 +416,7 @@ def cases():
     t90 = rise(1.5e-6, 2.5e-6, 1.10, 0.9)
     # the injector's replica: kick line at 0.45 V, vg at 0.6 V
     base = {"mode": 0, "vbo": 0.45, "vgf": 0.6, "im0": "1u"}
-    inj_pct = 100 * nfet_current(0.45, 0.6, w=2, area="ad=0.58 as=0.58 pd=4.58 ps=4.58") / 1e-6
+    inj_pct = 100 * nfet_current(0.45, 0.6, w=1) / 1e-6
     slow = base | {"tb0": "2.0u", "tb1": "3.0u", "tb2": "5.0u", "pb": 1.2, "tr3": "3.4u"}
     # margins: a 2 ns time step in a difference of a few hundred ns
     tol = {"wake_us": 2e-3, "ready_margin_ns": 1e-2, "peak_ratio": 2e-3, "trip_pct": 1e-3, "startup_pct": 1e-3,
