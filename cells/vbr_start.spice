@@ -46,8 +46,29 @@ XCV cv xk sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCS cv cvs vg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * cv to vdd whenever it is off vg; L1 for leakage
 XCP cv cvs vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* kick line: bounded pull-up, W0.6 L16: 0.5 to 1.5 uA over the corners, off at coarse
-XIPU kick kg vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* kick line: a switch that kg opens into 1 mohm, (vdd - vgs)/r: 0.34 to 0.77 uA injected
+XIPU kr kg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* twenty 50 um segments of res_high_po w 0.35, one row in the layout
+XRK1 kr kr1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK2 kr1 kr2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK3 kr2 kr3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK4 kr3 kr4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK5 kr4 kr5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK6 kr5 kr6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK7 kr6 kr7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK8 kr7 kr8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK9 kr8 kr9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK10 kr9 kr10 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK11 kr10 kr11 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK12 kr11 kr12 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK13 kr12 kr13 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK14 kr13 kr14 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK15 kr14 kr15 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK16 kr15 kr16 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK17 kr16 kr17 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK18 kr17 kr18 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK19 kr18 kr19 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRK20 kr19 kick vss sky130_fd_pr__res_high_po w=0.35 l=50
 * kick diode: injector and sense floor copy it
 XKD kick kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 4 x 4 um from e4: lifts the kick line at en
@@ -93,7 +114,13 @@ XR1N run n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 XR2P nrun run vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XR2N nrun run r2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR2M r2n run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* park: 2:1, vcas clamp and the cascode bias switch
-XR3P park run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XR3N park run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* park: vcas clamp and the cascode bias switch; falls at once, rises through rc
+* so that vg's pull-up turns the units off before vcas falls (a 1.5x peak at ff_cold)
+XR3P pk1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* 100 kohm, two 50 um segments in the kick resistor's row
+XRP1 pk1 pk2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRP2 pk2 park vss sky130_fd_pr__res_high_po w=0.35 l=50
+* 13 x 13 um to vdd: park crosses half supply 31 to 48 ns after en falls
+XCPK park vdd sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XR3N park run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends vbr_start

@@ -39,7 +39,7 @@ set cols {
                                    {{XBR 0.42 1 boost kg vss} {XBD 2 2 boost boost vss}
                                     {XRSD 4 2 rsd rsd vss 8} {XRS 2 0.5 boost re rsd}
                                     {XIR 0.42 2 re boost vss} {XRE 0.42 1 re pd vss}}
-  {{XIPU 0.6 16 kick kg vdd} XCK}  {{XKR 0.42 1 kick kg vss} {XKS 2 1 kick nd vss 4}
+  {{XIPU 0.84 0.5 kr kg vdd} XCK}  {{XKR 0.42 1 kick kg vss} {XKS 2 1 kick nd vss 4}
                                     {XKD 2 2 kick kick vss} {XINJ 1 2 vg kick vss}
                                     {XFL 2 1 isense kick vss 5} {XRG 1.5 2 isense nd vss}
                                     {XSR 0.42 1 isense pd vss}}
@@ -49,7 +49,7 @@ set cols {
   {{XR1P 0.84 0.5 run n1 vdd}}     {{XR1N 0.42 0.5 run n1 vss}}
   {{XR2P 1.68 0.5 nrun run vdd}}   {{XR2N 0.42 0.5 nrun run r2n}}
   {}                               {{XR2M 0.42 0.5 r2n run vss}}
-  {{XR3P 0.84 0.5 park run vdd}}   {{XR3N 0.42 0.5 park run vss}}
+  {{XR3P 0.84 0.5 pk1 run vdd}}    {{XR3N 0.84 0.5 park run vss}}
   {{XA1P 0.84 0.5 a1 pd vdd}}      {{XA1N 0.42 0.5 ran pd vss}}
   {{XA2P 0.84 0.5 ran ranb a1}}    {{XA2N 0.42 0.5 ran ranb vss}}
   {{XA3P 0.84 0.5 a3 run vdd}}     {{XA3N 0.42 0.5 ranb run vss}}
@@ -62,9 +62,9 @@ set cols {
 }
 # channel tracks, top to bottom (nets on one track never overlap); a pfet's stub must
 # end above an nfet's stub in the same place: kick over nd, s1p over s1n, vss over vdd
-# a1 over ran and a3 over ranb; vg between vss and vdd, no switching net beside it; isense
+# a1 over ran and a3 over ranb; kr and pk1 rise from the resistors over the rows; vg between vss and vdd, no switching net beside it; isense
 # and kick beside short nets only
-set tracks {{vo e4 cv} {a1 a3 h1} {kg s1p run g1 t1p} park {nrun xk} pdb {rsd ran} pd
+set tracks {{kr pk1} {vo e4 cv} {a1 a3 h1} {kg s1p run g1 t1p} park {nrun xk} pdb {rsd ran} pd
   {kgb t1n ranb} {s1n re} {kick crs} {boost e1} vss vg vdd {nd r2n cvs} {en n1} isense}
 set ports {vdd vss en vg nd vo isense pd pdb nrun park kick boost crs}
 set lvt {XMR}
@@ -152,6 +152,7 @@ proc place {kind d x} {
 set x 0.0
 foreach {pg ng} $cols {
   set cw [expr {max([grpw $pg], [grpw $ng])}]
+  set colx([lindex [lindex $ng 0] 0]) [list $x [expr {$x + $cw}]]
   foreach kind {pfet nfet} grp [list $pg $ng] {
     set xx [expr {$x + ($cw - [grpw $grp]) / 2}]
     foreach d $grp {
@@ -237,6 +238,57 @@ v2 $xs $ty(cv)
 v3 $xs $ty(cv)
 rect m4 [expr {$xs-0.25}] [expr {$ty(cv)-0.5}] [expr {$cvx1+2.0}] [expr {$ty(cv)+0.5}]
 set xe(cv) $xs
+
+# resistors over the vdd rail, no guard ring (the body is the substrate): the kick
+# resistor's twenty segments over the kick column, its ends down past XIPU on metal2;
+# park's two over XR2M's empty pfet place, XCPK beside them
+proc rx {x0 k} { return [expr {$x0 + 0.175 + 0.83 * $k}] }
+proc resrow {name nx x0 y0} {
+  box values [r $x0]um [r $y0]um [r $x0]um [r $y0]um
+  magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l 50 nx $nx guard 0
+  lassign [abut $name] a1 b1 a2 b2
+  return [list $a1 $b1 $a2 $b2]
+}
+proc reslink {x0 yb0 a b top} {
+  if {$top} { set y1 [expr {$yb0 + 52.4}] } else { set y1 [expr {$yb0 + 1.3}] }
+  rect m1 [expr {[rx $x0 $a] - 0.125}] $y1 [expr {[rx $x0 $b] + 0.125}] [expr {$y1 + 0.5}]
+}
+set yr [expr {max($yvdd, $cky2) + 1.5}]
+# kr's end 1 um left of XIPU, kick's end right of XCK
+set rk0 [expr {$ckx1 - 5.03 - 1.0 - 0.175}]
+lassign [resrow XRK 20 $rk0 $yr] ra1 rb1 ra2 rb2
+for {set k 0} {$k < 19} {incr k} { reslink $ra1 $rb1 $k [expr {$k + 1}] [expr {$k % 2 == 0}] }
+foreach {net k} {kr 0 kick 19} {
+  set xs [rx $ra1 $k]
+  set ys [expr {$rb1 + 1.0}]
+  v1 $xs $ys
+  lappend stubs $net $xs $ys 1
+}
+lassign $colx(XR2M) px1 px2
+set pc [expr {($px1 + $px2) / 2}]
+lassign [resrow XRP 2 [expr {$pc - 0.175 - 0.415}] $yr] pa1 pb1 pa2 pb2
+reslink $pa1 $pb1 0 1 1
+foreach {net k} {pk1 0 park 1} {
+  set xs [rx $pa1 $k]
+  set ys [expr {$pb1 + 1.0}]
+  v1 $xs $ys
+  lappend stubs $net $xs $ys 1
+}
+# XCPK: top plate park (metal4 from a via stack on park's pad), bottom plate vdd
+set xm [expr {$pa2 + 3.0}]
+box values [r $xm]um [r $yr]um [r $xm]um [r $yr]um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCPK w 13 l 13
+lassign [abut XCPK] cpx1 cpy1 cpx2 cpy2
+set xs [rx $pa1 1]
+set ys [expr {$yr - 1.0}]
+v2 $xs $ys
+v3 $xs $ys
+rect m4 [expr {$xs-0.25}] [expr {$ys-0.5}] [expr {$cpx1+2.0}] [expr {$ys+0.5}]
+rect m4 [expr {$cpx1+1.0}] [expr {$ys-0.5}] [expr {$cpx1+2.0}] [expr {$cpy1+2.0}]
+set xs [expr {($cpx1 + $cpx2) / 2}]
+v1 $xs $yvdd
+v2 $xs $yvdd
+rect m3 [expr {$xs-0.25}] $yvdd [expr {$xs+0.25}] [expr {$cpy1+0.1}]
 
 # stubs onto the tracks, then the tracks from end to end
 foreach {net x y up} $stubs {
