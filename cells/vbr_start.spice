@@ -79,8 +79,30 @@ XKR kick kg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42
 XKS kick nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * injector: half the kick diode, 0.20 to 0.74 uA from vg over the corners (row inject, at most 0.8)
 XINJ vg kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* boost line: its own bounded pull-up into the boost diode, which the ota's boost tail copies
-XIPB boost kg vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* boost line: a switch that kg opens into 1 mohm, as the kick line; the ota's boost tail copies
+* the boost diode. the w0.6 l16 pull-up it replaces gave 3x more at ff_cold than at ss_cold
+XRBS rb0 kg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* twenty 50 um segments of res_high_po w 0.35, a second row beside the kick line's
+XRB1 rb0 rb1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB5 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB6 rb5 rb6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB7 rb6 rb7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB8 rb7 rb8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB9 rb8 rb9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB10 rb9 rb10 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB11 rb10 rb11 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB12 rb11 rb12 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB13 rb12 rb13 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB14 rb13 rb14 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB15 rb14 rb15 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB16 rb15 rb16 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB17 rb16 rb17 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB18 rb17 rb18 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB19 rb18 rb19 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB20 rb19 boost vss sky130_fd_pr__res_high_po w=0.35 l=50
 XBD boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBR boost kg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * mp's edge: a replica of mp on vo against a boost copy, on a small node re
@@ -90,10 +112,10 @@ XIR re boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.4
 * re reset in power-down
 XRE re pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * the replica steals the boost line, latched until coarse or power-down, down to a floor:
-* xrs into a W32 diode keeps part of the boost until coarse; a full stop left ss_hot at 3.1 us;
-* with the half injector W16 peaked at 1.65 of final at ff_cold, W64 left ss_cold's ramp at 5.2 us
+* xrs into a W64 diode keeps part of the boost until coarse; a full stop left ss_hot at 3.1 us;
+* with the resistor boost line W32 peaked at 1.47 of final at fs_cold, W64 at 1.28 (ss_cold)
 XRS boost re rsd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSD rsd rsd vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRSD rsd rsd vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * sense floor: 7x the kick diode, beats the sense copy while the kick line is up
 XFL isense kick vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * regulation check: 0.75x mnd; outgrows the sense copy when mn leaves saturation

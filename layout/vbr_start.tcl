@@ -35,9 +35,9 @@ set cols {
   {{XG1P 0.84 0.5 g1 pd vdd}}      {{XG1N 0.42 0.5 kgb pd vss}}
   {{XG2P 0.84 0.5 kgb crs g1}}     {{XG2N 0.42 0.5 kgb crs vss}}
   {{XG3P 0.84 0.5 kg kgb vdd}}     {{XG3N 0.42 0.5 kg kgb vss}}
-  {{XIPB 0.6 16 boost kg vdd} {XMR 2 1 re vo vdd 2}}
+  {{XMR 2 1 re vo vdd 2} {XRBS 0.84 0.5 rb0 kg vdd}}
                                    {{XBR 0.42 1 boost kg vss} {XBD 2 2 boost boost vss}
-                                    {XRSD 4 2 rsd rsd vss 8} {XRS 2 0.5 boost re rsd}
+                                    {XRSD 4 2 rsd rsd vss 16} {XRS 2 0.5 boost re rsd}
                                     {XIR 0.42 2 re boost vss} {XRE 0.42 1 re pd vss}}
   {{XIPU 0.84 0.5 kr kg vdd} XCK}  {{XKR 0.42 1 kick kg vss} {XKS 2 1 kick nd vss 4}
                                     {XKD 2 2 kick kick vss} {XINJ 1 2 vg kick vss}
@@ -64,7 +64,7 @@ set cols {
 # end above an nfet's stub in the same place: kick over nd, s1p over s1n, vss over vdd
 # a1 over ran and a3 over ranb; kr and pk1 rise from the resistors over the rows; vg between vss and vdd, no switching net beside it; isense
 # and kick beside short nets only
-set tracks {{kr pk1} {vo e4 cv} {a1 a3 h1} {kg s1p run g1 t1p} park {nrun xk} pdb {rsd ran} pd
+set tracks {{kr pk1 rb0} {vo e4 cv} {a1 a3 h1} {kg s1p run g1 t1p} park {nrun xk} pdb {rsd ran} pd
   {kgb t1n ranb} {s1n re} {kick crs} {boost e1} vss vg vdd {nd r2n cvs} {en n1} isense}
 set ports {vdd vss en vg nd vo isense pd pdb nrun park kick boost crs}
 set lvt {XMR}
@@ -240,7 +240,8 @@ rect m4 [expr {$xs-0.25}] [expr {$ty(cv)-0.5}] [expr {$cvx1+2.0}] [expr {$ty(cv)
 set xe(cv) $xs
 
 # resistors over the vdd rail, no guard ring (the body is the substrate): the kick
-# resistor's twenty segments over the kick column, its ends down past XIPU on metal2;
+# resistor's twenty segments over the kick column, its ends down past XIPU on metal2; the
+# boost resistor's over the boost column;
 # park's two over XR2M's empty pfet place, XCPK beside them
 proc rx {x0 k} { return [expr {$x0 + 0.175 + 0.83 * $k}] }
 proc resrow {name nx x0 y0} {
@@ -261,6 +262,16 @@ for {set k 0} {$k < 19} {incr k} { reslink $ra1 $rb1 $k [expr {$k + 1}] [expr {$
 foreach {net k} {kr 0 kick 19} {
   set xs [rx $ra1 $k]
   set ys [expr {$rb1 + 1.0}]
+  v1 $xs $ys
+  lappend stubs $net $xs $ys 1
+}
+# the boost resistor's twenty over the left of the boost column, clear of XRBS and XMR
+lassign $colx(XBR) bx1 bx2
+lassign [resrow XRB 20 [expr {$bx1 + 1.0}] $yr] qa1 qb1 qa2 qb2
+for {set k 0} {$k < 19} {incr k} { reslink $qa1 $qb1 $k [expr {$k + 1}] [expr {$k % 2 == 0}] }
+foreach {net k} {rb0 0 boost 19} {
+  set xs [rx $qa1 $k]
+  set ys [expr {$qb1 + 1.0}]
   v1 $xs $ys
   lappend stubs $net $xs $ys 1
 }

@@ -437,35 +437,48 @@ kept here.
   starts (note 2), and nd is held at vss in power-down so that Mp's leakage is not copied into
   vg's pull-up (power-down current at ff_hot 13.7 to 6.8 nA in the first cut's split runs) and
   the steal starts from zero after a short power-down.
-- vbr_start: en rises; pdb = NOR(not en, lowv) releases vg's clamp first (the supply-good gate's
-  lowv holds it as in power-down), then the late stage xk falls and XCV, on cv and joined to vg
-  through XCS, takes vg from vdd to just above the units' conduction: a charge step and not a
-  current. The kick line is a bounded pull-up, XIPU (W 0.6 L 16, 0.5 to 1.5 uA over the
-  corners), into the diode XKD; the injector XINJ, 1:1 with XKD, sinks from vg. XKS, a copy of
-  Mnd, steals the kick line as Mp conducts. The boost line is a second bounded pull-up XIPB into
-  XBD, which the OTA's boost tail copies 2.25x; the replica XMR (lvt, four times Mp's W/L) on vo
-  against XIR latches XRS on once vo passes Mp's edge, and XRS into XRSD leaves part of the boost
-  (note 37). kg = OR(pd, crs) ends the kick and boost lines on coarse detection; cvs = NOR(pd,
-  run) opens XCS once the loop runs (note 34). With no current nd is 0 and the kick line stays up
-  with no edge needed (supply ramp with en high). Running is isense against XFL, a 7x copy of
-  the kick line, and XRG, a 0.75x copy of Mnd (note 13); park equals nrun.
-- vbr_sgood (note 40): xdt, W2 L2 like xmn, conducts a tenth of the current that xmn loses as it
-  leaves saturation; the gain of 7 in two mirrors keeps its own pull on vg small. x is pulled up
-  by a copy of the unit current from vg (4 to 7 % of it), so the trip follows the master current.
-  The backstop xdf (three units against the reference diode xrn, fed by lvt pfets so that it
-  still flows at 1.2 V cold) trips a start that is too slow to raise nd. The timer's MIM (8 x 8
-  um) is tied to vdd, so that it starts run out on a supply ramp.
+- vbr_start (revision 3): en rises; pdb, an inverter on the Schmitt input, releases vg's clamp
+  first, then the late stage xk falls and XCV, on cv and joined to vg through XCS, takes vg from
+  vdd toward the units' conduction: a charge step and not a current. The step is a fixed share of
+  the supply (about 0.62 of it), so vg lands 0.12 V above its final value at ff_cold and 0.32 V
+  above at ss_cold, where the injector must first discharge it. The kick line is a switch XIPU
+  that kg opens into 1 Mohm of res_high_po, so its current is (vdd - vgs) / R (note 51), into the
+  diode XKD; the injector XINJ, half of XKD, sinks 0.34 to 0.77 uA from vg over the corners. XKS,
+  a copy of Mnd, steals the kick line as Mp conducts. The boost line is a second switch XRBS
+  into 1 Mohm of res_high_po (note 54) into XBD, which the OTA's boost tail copies 2.25x; the
+  replica XMR (lvt, four times Mp's W/L) on vo against XIR latches XRS on once vo passes Mp's
+  edge, and XRS into the diode XRSD (W 64) leaves part of the boost (notes 37 and 54). kg = OR(pd, crs) ends the kick and boost lines on
+  coarse detection. cv's switch follows the latch ran (set by running, cleared by power-down
+  alone), cvs = NOR(pd, ran), and XCP holds cv at vdd whenever it is off vg. With no current nd is
+  0 and the kick line stays up with no edge needed (supply ramp with en high). Running is isense
+  against XFL, a 7x copy of the kick line, and XRG, a 0.75x copy of Mnd (note 13). Park falls with
+  running at once and rises through 100 kohm into 13 x 13 um of MIM, 31 to 48 ns after en falls
+  (note 52).
+- vbr_sgood (revision 3, the headroom signal h): xdt, W2 L2 like xmn, source on vg and gate nd,
+  conducts about a tenth of the current that xmn loses as it leaves saturation; a gain of 7 in two
+  mirrors takes it to x, against a pull-up that copies the unit current from vg (4 to 7 % of it),
+  so the trip follows the master current. x is held low while not running, so h reads "not good"
+  at zero current by construction; h is x through two inverters. No gate, timer or hold (note
+  46); h draws at most 0.016 uA with en high over the corners (sgood bench).
 - vbr_ota: M1 (gate vb) is the diode side and M2 (gate va) the output side. A current below final
   gives vb < va, M2 takes more of the tail, vo falls, Mp conducts more: vo down, current up. vo
   sits at vdd - VSG(Mp) and vld at vdd - VSG(L1), so both drains follow the supply and the pair's
   systematic offset does not move with it (note 3).
-- vbr_ready (revision 2, note 30): the loop's error is delta-VBE - I R, which the pair of five
-  units on va against seven on vb sees with (kT/q) ln 1.4 of offset, so coarse detection trips at
-  a share of final set by ln 1.4 / ln 8 and the OTA's gain, 0.68 to 0.74 over the corners, and not
-  at a fixed current. The loads are pfet_01v8 (5.86 mV um against the lvt's 10.9). z is held high
-  and y2 low while not running, so coarse detection is false at zero current. The delay is
-  R_d C_d fed from vdd through a pfet that the clear opens, so it draws nothing in power-down
-  (finding R8); a Schmitt trigger on C_d sets the store.
+  Revision 3 (note 49): Cc (12 x 26 um) joins vo through XRZ, 100 kohm of res_high_po,
+  for a zero near 2.4 MHz, about four times the crossover; XRZ is res_high_po like the core's R,
+  so gm Rz holds over the corners. XBY (lvt, W2 L0.5) shorts XRZ while the full boost runs; XBS
+  (2x the boost diode) against XBP (W0.42 L20) sets bn. XCLA and XCLB hold va and vb at vss in
+  power-down (finding S9).
+- vbr_ready (revision 3, notes 30, 46 and 47): the loop's error is delta-VBE - I R, which the pair
+  of five units on va against eight on vb sees with (kT/q) ln 1.6 of offset, so coarse detection
+  trips at a share of final set by ln 1.6 / ln 8 and the OTA's gain, 0.68 to 0.72 over the
+  corners, and not at a fixed current. The load's diode sits on the vb side, so a starved pair
+  reads "not coarse"; y2 is held high while not running. The loads are pfet_01v8 (5.86 mV um
+  against the lvt's 10.9). The delay is R_d C_d fed from vdd through a pfet that the clear opens,
+  so it draws nothing in power-down (finding R8); a Schmitt trigger on C_d sets the store. The
+  clear of the delay is nand(crs, run, not pd, h); the store's clear is power-down and "not
+  running" at once, and a loss of h or coarse detection through the loss filter (res_high_po
+  0.35 x 1800 um into 20 x 20 um, 1.2 to 2.0 us).
 
 ## Floorplans of the drawn leaves
 - vbr_core (32.6 x 19.9 um): the kit's PNP cell in a 3 x 3 array at its own 6.44 um pitch, so
@@ -478,13 +491,17 @@ kept here.
   C; the cascode row below, each cascode under its unit, dummies at both ends; vg on metal1
   along the unit gates, vcas on metal3 along the cascode gates; an n-tap strip under the vdd rail
   and another under the cascodes (Magic's LU.3); the small parts on the left.
-- vbr_start (155.9 x 22.4 um): a pfet row over a channel of metal1 tracks over an nfet row, each
+- vbr_start (200.2 x 79.8 um): a pfet row over a channel of metal1 tracks over an nfet row, each
   inverter's pfet over its nfet, every device in its own guard ring; XCV (22 x 22 um) alone on the
   right and XCK (4 x 4 um) in the pfet row, with nothing over or under either. The MIMs' bottom
   plates (the larger substrate parasitic, 11.3 against 2.3 fF on a lone 22 x 22 um cell) are the
   inverter-driven xk and e4; cv and the kick line are top plates. vg's track lies between vss
   and vdd, at most 0.9 fF from any switching net; kick, boost and isense are pinned at their own
-  devices (note 38).
+  devices (note 38). Revision 3's resistors stand over the vdd rail with no guard ring (the body
+  is the substrate): the kick line's twenty 50 um segments of res_high_po as one block over the
+  kick column, and park's two beside them with XCPK (13 x 13 um); they set the bounding box's
+  height, most of which is empty over the rows. Shorter segments folded over the rows would
+  shrink the box; not done in revision 3.
 
 ## Extraction of the MIM capacitors (observation, not a failure)
 - Magic's capacitance extraction of a lone 22 x 22 um cap_mim_m3_1 gives, beside the 985 fF
