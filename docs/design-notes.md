@@ -352,7 +352,7 @@ repository.
 - Observation: at tt the transistors' undershoot grazes the 2 % band (0.981 of final), so a
   difference of 0.3 % of final in the undershoot moves wake_err by about 10 points.
 
-## 40. The supply-good gate (start-up; open at ff_cold)
+## 40. The supply-good gate (start-up; withdrawn in revision 3, note 46)
 - Seen: revision 2's start-up let ready rise before the outputs reached 90 % on the 100 us supply
   ramp with en high at ss_cold, ff_cold, fs_cold and fs_hot (startup bench, schematic), and the
   OTA wound up on a starved loop during a ramp (finding R9).
@@ -414,6 +414,140 @@ repository.
   a replica, nfet_01v8 W1 L2, while XINJ had become W2 L2, so startup_pct read half the
   injector's current.
 - Fix: the replica W2 L2; its known-answer test in tests/bench_tests.py takes the W2 current.
+
+## 46. The supply-good gate withdrawn (start-up, ready; revision 3)
+- Seen (design review, findings S1 and S3, on the CI run of commit e6c0ee7): on the 100 us supply
+  ramp the gate killed each start in its overshoot and retried on its timer, twelve times at
+  ss_hot, and one retry set ready. Its trip at ss_hot, 1.555 V, left 65 mV of the lowest supply.
+- Cause: the gate held the macro as in power-down, on a level that the loop's own overshoot moves,
+  and released it on a timer: a relaxation oscillator.
+- Fix: the gate's hold, timer and release are withdrawn, and a low supply never resets the loop.
+  vbr_sgood now gives a headroom signal h (a tenth of xmn's triode loss, gain 7, against a copy
+  of the unit current), which only qualifies ready: ready's delay runs while coarse detection,
+  "running" and h all hold, and a loss empties it. Power-down and "not running" clear the store
+  at once; a loss of h or of coarse detection clears it only once it outlasts the loss filter
+  (res_high_po 0.35 x 1800 um into 20 x 20 um: 1.20 to 2.03 us over the corners, ready block
+  bench), longer than the overshoot (S8).
+- Result (`signoff run signoff/vbr.toml` in the tree at commit 8c676df, leaves drawn): on a slow
+  fall of the supply ready falls at 1.452 to 1.534 V with the master at 99.55 % or more of its
+  value, and h draws at most 0.016 uA (sgood bench); ready never falls after its first rise
+  (wake bench, seven corners) and rises in all 120 mismatch samples at tt, ss_cold, ss_hot and
+  ff_hot, at least 326 ns after the outputs reach 90 %.
+
+## 47. Coarse detection on a starved supply (ready; revision 3)
+- Seen (design review, finding S2): with the gate's output tied low, at tt and vdd near 1.25 V
+  the pair read "coarse" with the outputs at 0.45 of final and vg near 30 mV, and ready followed
+  T_d later (margins -3.9 us at tt, -0.76 at ss_cold, -0.33 at ff_cold).
+- Cause: the load's diode sat on the va side and the output z on the vb side. Below the load's
+  headroom the starved diode no longer set z, and the pair's state came from a balance of
+  leakages, which at tt read "coarse".
+- Fix: the diode on the vb side, so that a starved diode hands its current to the va side and z
+  falls ("not coarse") by construction; the pair is five units against eight (ln 1.6), which
+  keeps the trip near 0.7 of final; the level shift is a pfet on z against a 0.4 copy of the
+  bias, and y2 is held high while not running. The ready block bench gains a case with the core
+  at full share and the supply ramped from 1.0 V: ready must not set while the replica of the
+  reference branch is starved.
+- Result (same run): ready never set in the low-supply case at any corner; coarse detection trips
+  at 0.681 to 0.716 of final; every supply-ramp case of the startup bench met.
+
+## 48. The delay's restart figure (bench; revision 3)
+- Seen (ready block bench, schematic): after a 50 ns pulse of "not running", restart_pct read
+  well over 100 % at every corner.
+- Cause: a loss of "running" now also clears coarse detection (y2 is held high while not
+  running), which returns some time after the pulse ends; the figure counted from the pulse's end.
+- Fix: restart_pct counts ready's rise from the later of the pulse's end and coarse detection's
+  return, over td_ns, as the row's text (the delay restarts from zero) reads. Same run: 99.9 to
+  112.6 %.
+
+## 49. The zero in series with Cc (OTA; revision 3)
+- Seen (design review, findings S5 to S7): at 50.9 degrees the undershoot after the overshoot
+  grazed the 2 % band, so that a 0.3 % change moved wake-up by a ringing period (model_wake at
+  ss_hot, ready_trip_sigma 2.24 %); more Cc alone buys phase at the cost of wake-up (about 3.3 to
+  3.6 us at ss_hot for 62 to 66 degrees, S7).
+- Fix: Cc joins the output through XRZ, res_high_po 0.35 x 100 um (100 kohm), which puts a
+  left-half-plane zero near the crossover and tracks it with the loop's own current (the
+  crossover moves with gm); XBY, pfet_01v8_lvt W 2 L 0.5, shorts XRZ while the boost runs at full,
+  so that the slew during wake-up is not slowed by the zero; XBS and XBP sense the boost and set
+  bn.
+- Trade, per run:
+
+  | | phase margin, degrees | wake-up, us | undershoot below final, % |
+  |---|---|---|---|
+  | revision 2, Cc alone (CI run of commit 92a0e9d, leaves drawn) | 50.9 to 56.6 | 1.40 to 2.98 | not printed; 1.9 at tt (design review S5) |
+  | Cc alone at 62 to 66 degrees | not run | about 3.3 to 3.6 at ss_hot (design review S7, an estimate) | |
+  | zero of 100 kohm, bypassed on the full boost (loop bench in the run of note 46; wake bench with note 54's start-up, leaves drawn) | 64.4 (ff_hot) to 71.4 (ff_cold) | 1.67 to 3.31 | at most 0.0009 |
+
+## 50. The loop bench's operating point with revision 3's latches (bench)
+- Seen (loop bench, schematic): with the nodesets taken from the transient for revision 3's new
+  latch nodes too (ran, ranb; fclr, sclr, cf, fn, good, loss; x, h), the operating point failed
+  at fs_cold (gmin and source stepping) and landed at zero current.
+- Fix: those nodes are left out; the OTA's new internal nodes nz and bn are set from the
+  transient with the others. Result (run of note 46): 64.4 to 71.4 degrees at the seven corners.
+
+## 51. The injector's bound restored (start-up; revision 3)
+- Seen: with coarse detection ending the injector, the start-up's own configuration had lost its
+  inject row's upper bound, and the injector reached 1.5 uA at ff_cold, 2.1x that corner's final
+  (finding S9). Halving the injector (XINJ W 1 L 2, half the kick diode) met the bound but left
+  0.20 uA at ss_cold, and the 1 us supply ramp at ss_cold then took 5.015 us on the schematic and
+  5.47 us drawn (limit 5).
+- Cause: the kick line's pull-up, a long pfet (W 0.6 L 16), spread 3x over the corners (0.5 to
+  1.5 uA); halving the injector halved its low end too.
+- Fix: the kick line is a switch that kg opens (XIPU, W 0.84 L 0.5) into 1 Mohm of res_high_po
+  (twenty 0.35 x 50 um segments), so the current is (vdd - vgs) / R: 0.34 to 0.77 uA injected over
+  the five corners of the start-up's configuration (signoff run signoff/vbr_start.toml, drawn,
+  SIGNOFF PASS). The 1 us ramp at ss_cold: 3.64 us on the schematic (signoff sim, startup,
+  ss_cold), 3.38 us drawn with note 54's boost line. The bound costs wake-up at ss_cold, where
+  revision 2's injector (0.48 uA) woke in 2.98 us: 3.31 us now, over the 3.0 us budget (note 54).
+  The wake bench's injector replica follows XINJ at W1 L2 (note 45).
+
+## 52. The power-down edge pushed the cascodes' charge into the outputs (start-up; revision 3)
+- Seen (startup bench, schematic, ff_cold): glitch1_q1 peaked at 1.55 of final and pd100, pd300
+  and pd3u at 1.51 (budget 1.5).
+- Cause: park rose 7 ns after en fell and took vcas from 0.55 V to vss in about 8 ns, while vg,
+  pulled up through the units' own pull-up, was still at 0.75 to 0.9 V for about 60 ns. The
+  cascodes' source charge (about 3.5 fC a unit) went into the outputs: 0.694 to 1.049 uA at
+  10.011 us.
+- Fix: park falls at once and rises through 100 kohm (two 0.35 x 50 um segments of res_high_po)
+  into 13 x 13 um of MIM to vdd, and XR3N is W 0.84. Park crosses half the supply 31 to 48 ns
+  after en falls, once vg's pull-up has turned the units off. ff_cold, schematic (signoff sim,
+  startup, ff_cold): glitch1_q1 1.43, pd100 1.32. Drawn, with note 54: at most 1.37 at ff_cold.
+
+## 53. An undershoot at ff_cold as the injector handed over (start-up, OTA; revision 3)
+- Seen (wake bench, schematic, the OTA's zero with revision 2's injector): at ff_cold the outputs
+  fell 14.96 % below final after the first peak.
+- Cause: the injector, 2.1x final at that corner, carried the mirror until coarse detection ended
+  it; the OTA had not yet taken over, and the current fell when the injector stopped.
+- Fix: the injector's bound (note 51), at most 0.8 uA. With the start-up of note 54 the
+  undershoot is at most 0.0009 % at every corner (wake bench, leaves drawn).
+
+## 54. The overshoot at ff_cold with the leaves drawn (start-up; revision 3)
+- Seen (`signoff run signoff/vbr.toml` in the tree at commit 8c676df, leaves drawn): peak_wake
+  1.61 and peak_startup 1.76 (glitch1_q1) at ff_cold, against 1.39 and 1.43 on the schematic; the
+  model bench gave no value there (the fit refuses a share above 1 at "running").
+- Cause: drawn, the pre-charge lands vg higher (0.32 of final 0.1 us after en, against 0.50 on
+  the schematic), and the injector holds 0.36 of final at that corner. The loop waits longer for
+  the OTA, and the boost left after the replica's latch (XRSD) drives vo past Mp's working point
+  before the current catches up: running, and so coarse detection, came after the peak. The
+  boost line's pull-up (W 0.6 L 16) gave 3x more current at ff_cold than at ss_cold, where the
+  final current is least and most.
+- Attempts, on copies of the extracted netlists (wake bench, seven corners):
+
+  | change | peak, worst (corner) | wake-up, us |
+  |---|---|---|
+  | XRSD W32 (as found) | 1.61 (ff_cold); glitch1_q1 1.76 | 1.53 to 3.56 |
+  | XRSD W64 | 1.34 (ff_cold); glitch1_q1 1.48 | ss_cold 3.69 |
+  | XRSD W96 (drawn, signoff sim) | 1.29; startup 1.41 (ff_cold) | 1.71 to 3.72, four corners over 3.0 |
+  | cv off vg at the replica's latch, W96 / W32 | 1.42 / 1.84 (ff_cold) | 1.59 to 3.57 / 1.45 to 3.42 |
+  | boost line from 1 Mohm, W32 | 1.47 (fs_cold) | 1.52 to 3.23 |
+  | boost line from 1 Mohm, W64 (kept) | 1.28 (ss_cold) | 1.60 to 3.33 |
+
+  Taking cv off vg earlier made the peak worse: the capacitor slows vg's fall, not the loop's
+  recovery.
+- Fix: the boost line is a switch XRBS that kg opens into 1 Mohm of res_high_po, as the kick line
+  (note 51), and XRSD is W64. Drawn (signoff sim of wake and startup, seven corners, commit
+  ecad85c): wake-up 1.67 to 3.31 us, peak 1.31 (wake) and 1.37 (startup) at most, startup 3.38 us
+  at most. ss_cold stays over the 3.0 us wake-up budget: the pre-charge lands vg 0.32 V above its
+  final value there and the bounded injector (0.34 uA) must discharge it first.
 
 ## Reasons behind the sizes, moved out of the cells
 The cells carry short labels; the reasoning that they carried before the leaves were drawn is
