@@ -7,42 +7,49 @@ current and prove that start-up works.
 
 The macro is hand-written SPICE on the sky130_fd_pr devices, one block a file in `cells/`. Its
 loop is a delta-VBE/R core: one pnp_05v5 against eight, and res_high_po. A five-transistor OTA
-forces the branch voltages equal. The technique that sets it apart is a self-biased source whose
-start-up is ended by the loop's own error: a pre-charge that stops at the edge of conduction, a
-bounded injector and a boost that a replica of Mp cuts back, all of which end when coarse
-detection sees the loop within 0.68 to 0.74 of final. Ready is that coarse detection followed by
-a settling delay, cleared at once by power-down; a supply-good gate that watches the mirror's Mn
-leave saturation holds the macro down while the supply is too low for the loop.
+forces the branch voltages equal; its Cc sits behind a res_high_po zero that the start-up's boost
+bypasses. The technique that sets it apart is a self-biased source whose start-up is ended by the
+loop's own error: a pre-charge that steps vg toward the units' conduction, a bounded injector
+(at most 0.8 uA) and a boost, both fed from switched 1 Mohm res_high_po lines and the boost cut
+back by a replica of Mp, all of which end when coarse detection sees the loop at 0.68 to 0.72
+of final. A low supply never resets the loop. Ready is set once coarse detection, "running" and
+a headroom signal h (the reference branch's Mn keeps its saturation margin) have held for a
+settling delay; power-down and "not running" clear it at once, and a loss of h or of coarse
+detection clears it once it outlasts a 1.2 to 2.0 us filter, longer than the overshoot.
 
 The three leaves of `vbr_bias` (the core, the mirror and the start-up) are drawn in Magic Tcl
 (`layout/`) from the kit's device generators, and every row is simulated with their extracted
-netlists (capacitance only). The OTA, ready, the test mux and the supply-good gate are still
+netlists (capacitance only). The OTA, ready, the test mux and the headroom detector are still
 schematic. A real-number SystemVerilog model (`model/`) gives wake-up and current against
-temperature and supply, with its parameters fitted from block simulations at each corner. A
-synthesisable self-test (`rtl/vbr_selftest.sv`) power-cycles the macro, counts bench-clock cycles
-from enable to ready, flags a late start and steps the test mux; it has a self-checking bench
-around the model (`tb/`) and goes through the kit's OpenROAD flow (`flow/`). The datasheet is
-[docs/datasheet.md](docs/datasheet.md).
+temperature and supply, with its parameters fitted from block simulations at each corner; it
+still describes revision 2's start-up order (see Results). A synthesisable self-test
+(`rtl/vbr_selftest.sv`) power-cycles the macro, counts bench-clock cycles from enable to ready,
+flags a late start and steps the test mux; it has a self-checking bench around the model (`tb/`)
+and goes through the kit's OpenROAD flow (`flow/`). The datasheet,
+[docs/datasheet.md](docs/datasheet.md), still gives revision 2's figures and text; this README's
+tables are revision 3's.
 
 ## Block diagram
 
 ```
- en ─► vbr_start: en buffers ─► pd, pdb (every block); pdb = nor(not en, lowv)
-       pre-charge (22x22 um MIM on cv, switched onto vg until running)       tsel[3:0] ─► vbr_tmux: decoder,
-       kick line: bounded pull-up ─► injector (vg), sense floor; stolen by Mnd        gate drivers, transmission
-       boost line: bounded pull-up ─► OTA boost tail; cut back by a replica of Mp    gates ─► itest (0.9 V)
-       kick and boost end on coarse detection (crs)                                  │ cgc, cgn1..8, cgt1..8
-       sense: isense against the floor, regulation check ─► nrun, park                ▼
+ en ─► vbr_start: en buffers ─► pd, pdb (every block)                          tsel[3:0] ─► vbr_tmux: decoder,
+       pre-charge (22x22 um MIM on cv, joined to vg until the latch ran sets)        gate drivers, transmission
+       kick line: switch + 1 Mohm ─► injector (vg), sense floor; stolen by Mnd       gates ─► itest (0.9 V)
+       boost line: switch + 1 Mohm ─► OTA boost tail; cut back by a replica of Mp    │ cgc, cgn1..8, cgt1..8
+       kick and boost end on coarse detection (crs)                                  ▼
+       sense: isense against the floor, regulation check ─► nrun, park (slow rise)
                      ▲ isense            ┌── vbr_mirror (pfet_01v8 units W2 L6, cascodes W10 L1 on vcas) ──────┐
                      └───────────────────┤ reference diode (2 units) on vg ◄─ Mn ◄─ Mnd ◄─ Mp (gate vo)       │
- vbr_sgood: watches Mn leave ──► lowv    │ ia ─► va, ib ─► vb, ibias ─► nbias line, isense, icopy (cgc)        │
-   saturation (nd, vg)                   │ io_k: normal cascode (cgn_k) ─► iout_k, steering cascode ─► tbus_k  │
+ vbr_sgood: headroom h, Mn's ────► h     │ ia ─► va, ib ─► vb, ibias ─► nbias line, isense, icopy (cgc)        │
+   saturation margin (nd, vg)            │ io_k: normal cascode (cgn_k) ─► iout_k, steering cascode ─► tbus_k  │
                                          │ vcas: pfet diode on the bias line; parked at vss while not running  │
                                          └──────────────────────────────────────────────────────────────────────┘
- vbr_ota (5T, nfet_01v8_lvt pair, lvt load, Cc MIM vo─vdd): vo falls when vb < va ─► Mp
+ vbr_ota (5T, nfet_01v8_lvt pair, lvt load, Cc MIM vo─vdd behind 100 kohm, bypassed on the boost;
+          va, vb to vss in power-down): vo falls when vb < va ─► Mp
         ▲ va (Q1, 1x)   ▲ vb ─ R (8 x res_high_po) ─ ve2 (Q2, 8x)  : vbr_core
- vbr_ready: coarse detection, five lvt units on va against seven on vb ─► crs; settling delay
-            (res_high_po into a MIM) ─► clear-dominant store ─► ready (cleared by pd, nrun, crs low)
+ vbr_ready: coarse detection, five lvt units on va against eight on vb ─► crs; settling delay
+            (res_high_po into a MIM) while crs, running and h hold ─► store ─► ready
+            (cleared at once by pd and not running; by a loss of h or crs outlasting its filter)
 ```
 
 Hierarchy: `vbr_top` = `vbr_bias` (`vbr_core` + `vbr_mirror` + `vbr_start`, drawn, + `vbr_sgood`)

@@ -7,6 +7,16 @@ powers down between conversions. A test mux routes the master current, or any ou
 pin held at 0.9 V, and a synthesisable self-test lets a production tester prove that start-up
 works.
 
+## Revision
+
+This datasheet describes revision 2 (commit 92a0e9d). Revision 3 withdrew the supply-good gate: a
+low supply no longer holds the macro in power-down, and ready is set on coarse detection, "running"
+and the headroom signal h after the settling delay, and cleared at once by power-down and "not
+running" and by a loss of h or coarse detection that outlasts its filter (1.2 to 2.0 us). It also
+changed the start-up's kick and boost lines and the OTA's compensation, and added clamps of va and
+vb in power-down. The README's tables give revision 3's figures; this datasheet's figures, curves
+and pin text follow once the model is refitted to revision 3.
+
 ## Figures and their sources
 
 Each figure of this datasheet names the run that made it and what was simulated:
