@@ -58,53 +58,68 @@ Hierarchy: `vbr_top` = `vbr_bias` (`vbr_core` + `vbr_mirror` + `vbr_start`, draw
 
 ## Results
 
-All figures of the table are from one run of `signoff run signoff/vbr.toml`, made by `.ci/run` on
-a clean clone of commit 92a0e9d on 2026-12-25; the run leaves its tables in
-`build/signoff/vbr/spec/`. vbr_core, vbr_mirror and vbr_start are simulated from their extracted
-layouts (capacitance only, with estimated loads on the wires between them); vbr_ota, vbr_ready,
-vbr_tmux and vbr_sgood from their schematics. signoff labels such a run "on the schematic", since
-not every block is extracted. The model row compares the real-number model with those
-transistors; the self-test rows come from its benches in Icarus and its routed layout. "Worst" is
-the worst of the corners that the row names: tt, ss_cold, ss_hot, ff_cold, ff_hot and the project
-corners fs_cold and fs_hot. The datasheet, [docs/datasheet.md](docs/datasheet.md), gives the same
-figures with their curves. The run ends SIGNOFF OPEN: every row that fails stands in
-`signoff/pending`.
+All figures of the tables are from one run of `signoff run signoff/vbr.toml` in the tree at
+commit f5db672 on 2026-12-26, the circuit of revision 3 (later commits change documents and
+`signoff/pending` only); the run leaves its tables in `build/signoff/vbr/spec/`. vbr_core,
+vbr_mirror and vbr_start are simulated from their extracted layouts (capacitance only, with
+estimated loads on the wires between them); vbr_ota, vbr_ready, vbr_tmux and vbr_sgood from their
+schematics. signoff labels such a run "on the schematic", since not every block is extracted.
+The model row compares the real-number model with those transistors; the self-test rows come
+from its benches in Icarus and its routed layout. "Worst" is the worst of the corners that the
+row names: tt, ss_cold, ss_hot, ff_cold, ff_hot and the project corners fs_cold and fs_hot. The
+run ends SIGNOFF OPEN: the one row that fails stands in `signoff/pending`.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| wake-up, en to every output within 2 % and ready high | <= 5 us | 2.05 us | 2.98 us (ss_cold) | met |
-| ready's first rise after every output is at 90 % | >= 0 ns | 482 ns | 369 ns (ff_hot) | met |
-| outputs against the master, loads at 0.3 V / 1.0 V | <= 2 % | 0.0073 / 0.0084 % | 0.028 % (ss_hot, 1.0 V) | met |
+| wake-up, en to every output within 2 % and ready high | <= 5 us | 1.99 us | 3.31 us (ss_cold) | met |
+| ready's first rise after every output is at 90 % | >= 0 ns | 550 ns | 367 ns (ff_hot) | met |
+| outputs against the master, loads at 0.3 V / 1.0 V | <= 2 % | 0.0074 / 0.0083 % | 0.027 % (ss_hot, 1.0 V) | met |
 | master current at 27 C | 0.97 to 1.03 uA | 1.004 uA | (tt only) | met |
-| master change over 1.62 to 1.98 V | <= 1.5 % | 0.24 % | 0.33 % (ff_cold) | met |
-| test pin against the master, worst of nine | <= 2 % | 0.0067 % | 0.035 % (ss_hot) | met |
-| start-up current after wake-up | <= 2 % | 6e-5 % | 0.0036 % (ff_hot) | met |
-| output mismatch sigma, mean of 30 samples | <= 1.5 % | 1.07 % | (tt only) | met |
-| power-down current | <= 100 nA | | 61.4 nA (ff_hot only) | met |
-| active current, outputs excluded | <= 12 uA | 10.7 uA | (tt only) | met; over the architecture's budget of 6.1 uA (design notes 18) |
-| loop phase margin (Tian) | >= 45 deg | 52.7 deg | 50.9 deg (ff_hot) | met |
-| start-up from zero, worst of thirteen cases | <= 5 us | 2.23 us | 4.91 us (ff_cold); no value at ss_hot, ff_hot, fs_cold, fs_hot | open: ready early on the 100 us supply ramp at four corners |
-| model's wake-up against the transistors' | <= 15 % | 3.1 % | 17.0 % (ss_hot) | open at ss_hot; met at the other six |
+| master change over 1.62 to 1.98 V | <= 1.5 % | 0.25 % | 0.34 % (ss_cold) | met |
+| test pin against the master, worst of nine | <= 2 % | 0.0054 % | 0.034 % (ss_hot) | met |
+| start-up current after wake-up | <= 2 % | 5e-5 % | 0.0018 % (ff_hot) | met |
+| output mismatch sigma, mean of 30 samples | <= 1.5 % | 1.06 % | (tt only) | met |
+| power-down current | <= 100 nA | | 60.4 nA (ff_hot only) | met |
+| active current, outputs excluded | <= 12 uA | 10.1 uA | (tt only) | met |
+| loop phase margin (Tian) | >= 45 deg | 67.1 deg | 64.4 deg (ff_hot) | met |
+| start-up from zero, worst of seventeen cases | <= 5 us | 2.13 us | 3.38 us (ss_cold) | met |
+| model's wake-up against the transistors' | <= 15 % | 1.7 % | 2.8 % (fs_hot); no value at ss_cold and ff_cold | open: the fit still assumes revision 2's order of start-up and "running" |
 | self-test bench failures (RTL and gates, around the model) | 0 | 0 | (tt only) | met |
 | self-test unknown outputs after reset | 0 | 0 | (tt only) | met |
 | self-test setup / hold slack, routed, slow and fast, 5 % derate | >= 0 ns | 1.519 / 0.162 ns | (one run) | met |
 | self-test DRC / antenna violations, routed | 0 | 0 / 0 | (one run) | met |
-| wake-up within 2 us (stretch) | <= 2 us | 2.05 us | 2.98 us (ss_cold) | missed; met at ff_cold and ff_hot |
+| wake-up within 2 us (stretch) | <= 2 us | 1.99 us | 3.31 us (ss_cold) | missed; met at tt, ff_cold and ff_hot |
 | core delta-VBE against (kT/q) ln 8, -40 to 125 C (stretch) | <= 2 % | 1.19 % | 1.36 % (fs_hot, 125 C) | met |
 
-The project's own rows (design review of revision 2, findings R1 to R10; `docs/review.md`):
+The project's own rows (design reviews of revisions 2 and 3, findings R1 to R10 and S1 to S10;
+`docs/review.md`):
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| ready under mismatch, 30 samples at tt, ss_cold and ff_hot | every sample >= 0 ns | 459 ns | 348 ns (ff_hot) | met: ready rises in all 90 samples |
-| spread of ready's trip, 30 samples at tt | <= 1.5 % | 2.24 % | (tt only) | open |
-| peak output over final, wake-up | <= 1.5 | 1.26 | 1.35 (ss_cold) | met |
-| peak output over final, start-up cases | <= 1.5 | 1.26 | 1.45 (ff_cold); no value at four corners | open, as the start-up row |
-| coarse detection's trip, share of final | 0.6 to 0.8 | 0.722 | 0.677 (fs_cold) to 0.738 (ff_hot) | met |
-| ready's delay after a 50 ns clear, against the full delay | >= 90 % | 97.5 % | 96.8 % (fs_hot) | met |
-| supply-good gate's trip, slow fall of the supply | <= 1.55 V | 1.504 V | 1.555 V (ss_hot) | open at ss_hot |
-| master current held when the gate trips | >= 99 % | 99.68 % | 99.37 % (ff_cold) | met |
-| supply-good gate's own current, en high | <= 0.2 uA | 0.57 uA | 1.09 uA (ff_cold) | open at every corner |
+| ready under mismatch, 30 samples at tt, ss_cold, ss_hot and ff_hot | every sample >= 0 ns | 483 ns | 337 ns (ff_hot) | met: ready rises in all 120 samples |
+| spread of ready's trip, 30 samples at tt | <= 1.5 % | 0.53 % | (tt only) | met |
+| peak output over final, wake-up | <= 1.5 | 1.20 | 1.31 (ss_cold) | met |
+| peak output over final, start-up cases (ramps from half the final supply) | <= 1.5 | 1.22 | 1.37 (ff_cold) | met |
+| falls of ready after its first rise | 0 | 0 | 0 (every corner) | met |
+| undershoot below final after the first peak | <= 1 % | 0.0004 % | 0.0009 % (ss_hot) | met |
+| supply at which ready falls, slow fall with en high | <= 1.55 V | 1.462 V | 1.534 V (ff_cold) | met |
+| master current held when ready falls | >= 99 % | 99.55 % | 99.55 % (ff_hot) | met |
+| headroom signal h's own current, en high | <= 0.2 uA | 6e-5 uA | 0.016 uA (ss_hot) | met |
+| coarse detection's trip, share of final | 0.6 to 0.8 | 0.702 | 0.681 (ff_cold) to 0.716 (fs_hot) | met |
+| ready set with the supply below the loop's headroom, core at full share | 0 | 0 | 0 (every corner) | met |
+| loss filter: ready's fall after a lasting loss of coarse detection | >= 1000 ns | 1557 ns | 1204 ns (ss_hot) | met |
+| ready's delay after a 50 ns clear, against the full delay | >= 90 % | 106.7 % | 99.9 % (fs_cold) | met |
+
+The architecture's budgets, from the same run:
+
+| budget | target | figure | run | status |
+|---|---|---|---|---|
+| loop phase margin | >= 55 deg at every corner | 64.4 (ff_hot) to 71.3 deg (ff_cold) | loop bench | met |
+| wake-up | <= 3.0 us at every corner | 1.67 (ff_hot) to 3.31 us (ss_cold) | wake bench | not reached at ss_cold, 3.31 us; met at the six other corners. The injector's bound (at most 0.8 uA) leaves 0.34 uA at ss_cold, where the pre-charge lands vg 0.32 V above its final value (design notes 51 and 54) |
+| peak over final, every start-up case | <= 1.5 | 1.31 (wake), 1.37 (start-up) | wake and startup benches | met |
+| undershoot after the first peak | <= 1 % | 0.0009 % | wake bench | met |
+| power-down current | analog <= 20 nA, logic <= 30 nA | 60.4 nA in all | pd bench, ff_hot | not reached: not split by block for revision 3 (revision 2's split: design notes 44) |
+| active current | <= 6.1 uA | 10.1 uA | active bench, tt | not reached (design notes 18) |
 
 The three planted faults of `signoff/vbr.toml` (`tests/faults/`) are each caught in the same run:
 the start-up's vg pin on a net of its own (wake row), the OTA's Cc four times its size (wake row)
@@ -113,19 +128,21 @@ fault, a missing strap in its layout, is caught by its LVS.
 
 Each drawn leaf also passes its own configuration (`signoff/vbr_core.toml`, `vbr_mirror.toml`,
 `vbr_start.toml`: DRC in the kit's KLayout deck and Magic's rules, LVS, and its rows on the
-extracted leaf at the five corners), in the same CI run, SIGNOFF PASS each. Sizes are the bounding
-boxes of the GDS that `make layout` writes, as `make layout-png` prints them:
+extracted leaf at the five corners), SIGNOFF PASS each; `.ci/run` runs all three. The figures
+below are from `signoff run signoff/vbr_start.toml` at commit ecad85c and, for the two leaves
+that revision 3 left unchanged, from the CI run of commit 92a0e9d. Sizes are the bounding boxes
+of the GDS that `make layout` writes, as `make layout-png` prints them:
 
 | leaf | size | its own rows | result |
 |---|---|---|---|
 | vbr_core | 32.6 x 19.9 um | delta-VBE at equal 1 uA currents, -40 to 125 C, <= 2 % | 1.07 to 1.34 % |
 | vbr_mirror | 157.5 x 25.4 um | worst output against the reference unit, loads 0.3 and 1.0 V, <= 2 % | 0.0025 to 0.029 % |
-| vbr_start | 155.9 x 22.4 um | injector out of vg with no loop current, >= 0.1 uA; its residue once coarse detection is high, <= 1 % of the master | 0.48 (ss_cold) to 1.51 uA (ff_cold); 0.00013 to 0.0044 % |
+| vbr_start | 181.9 x 79.8 um | injector out of vg with no loop current, 0.1 to 0.8 uA; its residue once coarse detection is high, <= 1 % of the master | 0.34 (ss_cold) to 0.77 uA (ff_hot); 0.00012 to 0.0026 % |
 
 The crossings of the ranges (slow and fast corners at the other supply, passives against
 transistors, sf and fs) and supply ramps of 3 to 30 us are recorded in `docs/crossings.md`
-(`make crossings`, outside CI, last run before revision 2); its one failing case, fs at 125 C on
-the 100 us supply ramp, is now the project corner fs_hot of the CI run. Open items, with their
+(`make crossings`, outside CI, last run before revision 2 and not yet on revision 3); its one
+failing case, fs at 125 C on the 100 us supply ramp, is now the project corner fs_hot, met above. Open items, with their
 reasons, are in `signoff/pending`; each design failure met so far, with its cause and fix, is in
 `docs/design-notes.md`; the review findings, with the runs that cover them, are in
 `docs/review.md`. Pictures of the drawn leaves are in `docs/*-layout.png` (`make layout-png`).

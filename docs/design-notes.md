@@ -398,6 +398,8 @@ repository.
   size (12 x 104 um): wake-up 5.96 us at tt, 9.92 us at ss_cold, 4.19 us at ff_hot.
 - Still open: with the new slip, make zero-state's dvbe run at tt, -40 C read the loop running
   (0.80 uA) without a start-up; with vg and nd swapped instead it did the same. Not analysed.
+- Revision 3 (make zero-state on commit 3a38551): every bench gives no value, dvbe at -40 C
+  included. Why revision 2's loop ran there was not analysed.
 
 ## 44. Power-down current with revision 2 (start-up; within the limit)
 - Seen: pd bench at ff_hot, 61.4 nA with the leaves drawn (CI run of commit 92a0e9d; 20.1 nA
@@ -572,22 +574,22 @@ kept here.
   vg's pull-up (power-down current at ff_hot 13.7 to 6.8 nA in the first cut's split runs) and
   the steal starts from zero after a short power-down.
 - vbr_start (revision 3): en rises; pdb, an inverter on the Schmitt input, releases vg's clamp
-  first, then the late stage xk falls and XCV, on cv and joined to vg through XCS, takes vg from
-  vdd toward the units' conduction: a charge step and not a current. The step is a fixed share of
-  the supply (about 0.62 of it), so vg lands 0.12 V above its final value at ff_cold and 0.32 V
-  above at ss_cold, where the injector must first discharge it. The kick line is a switch XIPU
-  that kg opens into 1 Mohm of res_high_po, so its current is (vdd - vgs) / R (note 51), into the
-  diode XKD; the injector XINJ, half of XKD, sinks 0.34 to 0.77 uA from vg over the corners. XKS,
-  a copy of Mnd, steals the kick line as Mp conducts. The boost line is a second switch XRBS
-  into 1 Mohm of res_high_po (note 54) into XBD, which the OTA's boost tail copies 2.25x; the
-  replica XMR (lvt, four times Mp's W/L) on vo against XIR latches XRS on once vo passes Mp's
-  edge, and XRS into the diode XRSD (W 64) leaves part of the boost (notes 37 and 54). kg = OR(pd, crs) ends the kick and boost lines on
-  coarse detection. cv's switch follows the latch ran (set by running, cleared by power-down
-  alone), cvs = NOR(pd, ran), and XCP holds cv at vdd whenever it is off vg. With no current nd is
-  0 and the kick line stays up with no edge needed (supply ramp with en high). Running is isense
-  against XFL, a 7x copy of the kick line, and XRG, a 0.75x copy of Mnd (note 13). Park falls with
-  running at once and rises through 100 kohm into 13 x 13 um of MIM, 31 to 48 ns after en falls
-  (note 52).
+  first, then the late stage xk falls and XCV, on cv and joined to vg through XCS, takes vg from vdd
+  toward the units' conduction: a charge step and not a current. The step is a fixed share of the
+  supply (about 0.62 of it), so vg lands 0.12 V above its final value at ff_cold and 0.32 V above at
+  ss_cold, where the injector must first discharge it. The kick line is a switch XIPU that kg opens
+  into 1 Mohm of res_high_po, so its current is (vdd - vgs) / R (note 51), into the diode XKD; the
+  injector XINJ, half of XKD, sinks 0.34 to 0.77 uA from vg over the corners. XKS, a copy of Mnd,
+  steals the kick line as Mp conducts. The boost line is a second switch XRBS into 1 Mohm of
+  res_high_po (note 54) into XBD, which the OTA's boost tail copies 2.25x; the replica XMR (lvt,
+  four times Mp's W/L) on vo against XIR latches XRS on once vo passes Mp's edge, and XRS into the
+  diode XRSD (W 64) leaves part of the boost (notes 37 and 54). kg = OR(pd, crs) ends the kick and
+  boost lines on coarse detection. cv's switch follows the latch ran (set by running, cleared by
+  power-down alone), cvs = NOR(pd, ran), and XCP holds cv at vdd whenever it is off vg. With no
+  current nd is 0 and the kick line stays up with no edge needed (supply ramp with en high). Running
+  is isense against XFL, a 7x copy of the kick line, and XRG, a 0.75x copy of Mnd (note 13). Park
+  falls with running at once and rises through 100 kohm into 13 x 13 um of MIM, 31 to 48 ns after en
+  falls (note 52).
 - vbr_sgood (revision 3, the headroom signal h): xdt, W2 L2 like xmn, source on vg and gate nd,
   conducts about a tenth of the current that xmn loses as it leaves saturation; a gain of 7 in two
   mirrors takes it to x, against a pull-up that copies the unit current from vg (4 to 7 % of it),

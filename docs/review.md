@@ -22,7 +22,7 @@ README.
 | 8 | the test-mux steering cannot be built from the ports | testpin bench, all nine codes, with the diverted pin's current and the off-path leakage | met: err 0.007 to 0.035 %; diverted pin 0.0056 % of master at ff_hot (budget 0.5 %) |
 | 9 | power-down leakage of logic not budgeted | pd bench at ff_hot; a per-block split (scratch deck that feeds each leaf block from its own ammeter, wired as vbr_top; not committed) | met: 20.2 nA (limit 100). Split at ff_hot: mirror 6.2 nA (2.1 of it into the output pins), start-up 0.3, OTA 0.5, ready 11.8, mux 1.3: analog 7.0 nA against its 20 nA budget, ready and mux (counted as logic) 13.1 nA against 30 |
 | 10 | the kick edge races its own discharge switch | wake (1 ns edge) and startup (1 ns and 100 ns edges, 100 ns power-down) at every corner | met |
-| 11 | a zero-current state passes some benches | `make zero-state`: the no-start-up fault on a copy, every bench at tt (docs/zero-state.md); the [[fault]] no_startup on the startup row at every corner; tests/bench_tests.py (each bench gives none below 0.3 uA) | met in the first build: every bench gave no value; the fault is caught. Since issue 11 (new slip, wake row): every bench but dvbe at -40 C gives no value; listed below |
+| 11 | a zero-current state passes some benches | `make zero-state`: the no-start-up fault on a copy, every bench at tt (docs/zero-state.md); the [[fault]] no_startup on the startup row at every corner; tests/bench_tests.py (each bench gives none below 0.3 uA) | met in the first build: every bench gave no value; the fault is caught. After issue 11 dvbe at -40 C gave a value; with revision 3, `make zero-state` on commit 3a38551 passes: every bench, dvbe at -40 C included, gives no value |
 | 12 | the model double-counts ready | model_wake row (the model bench at every corner) | open at ss_hot only; see the section for issue 7 |
 | 13 | wrong Pelgrom coefficient; gm/Id against ss_hot headroom | mismatch bench at tt (30 samples); outputs at vload 1.0 V at ss_hot | met: 1.09 % mean sigma (limit 1.5); outputs err 0.028 % at ss_hot, 1.0 V. vcas at ss_hot is 0.141 V, under the plan's 0.15 V |
 
@@ -90,11 +90,11 @@ is below 90 % of final.
 | R3 | any path around the delay brings back an early ready | as R2; vbr_ready has one set path, the delay's Schmitt trigger into the store | met, as R2 |
 | R4 | fixed charge steps cannot land vo or vg | wake bench, row peak_wake, every corner | met: 1.06 (ff_cold) to 1.35 (ss_cold) |
 | R5 | 2 us with the delay needs a faster loop | wake bench, every corner; loop bench, every corner | wake-up 1.40 (ff_cold) to 2.98 us (ss_cold), within the 3.0 us budget at every corner; over 30 samples at ss_cold up to 3.15 us. Phase margin 50.9 (ff_hot) to 56.6 degrees, within the 50 degree budget. The 2 us stretch is met at ff_cold and ff_hot only |
-| R6 | a pre-set at the kick's current does not track the final current | wake and startup benches, rows peak_wake and peak_startup, every corner | wake met (above). startup: no value at ss_hot, ff_hot, fs_cold and fs_hot, where ramp100 fails (R9); where measured 1.26 (tt) to 1.45 (ff_cold, ramp1). Open, listed |
+| R6 | a pre-set at the kick's current does not track the final current | wake and startup benches, rows peak_wake and peak_startup, every corner | wake met (above). startup, revision 3: met at every corner, peaks 1.10 (ss_hot) to 1.37 (ff_cold) over the seventeen cases of the startup bench (section S1 to S10 below) |
 | R7 | copies against a fixed current cannot trip at 0.5 to 0.8 of final | ready block bench (benches/vbr_ready_trip.sp), row coarse_trip, every corner; R2's samples | met: x_c 0.677 (fs_cold) to 0.738 (ff_hot) |
 | R8 | an RC delay fed from vdd conducts in power-down | pd bench at ff_hot (row pd_current); per-block split (scratch deck feeding each leaf block from its own ammeter, wired as vbr_top, schematic, ff_hot; not committed) | met: 61.4 nA with the leaves drawn (limit 100). Split on the schematic, 48.3 nA in all: start-up 36.1, mirror 8.0, output pins 2.1, sgood 1.3, mux 1.3, ready 1.0, OTA 0.6 nA. Ready's delay, fed through the pfet that the clear opens, draws 1.0 nA with the rest of ready. The start-up's share grew from 0.3 nA with revision 2; it was not split further |
-| R9 | the OTA winds up on a starved loop during a supply ramp | startup bench, supply ramps of 1, 10 and 100 us with en high, store forced to 0 and 1, every corner; sgood bench (rows sgood_trip, sgood_hold, sgood_current) | open at ss_hot, ff_hot, fs_cold and fs_hot: on the 100 us ramp a retry that the gate released sets ready and the gate then trips in the overshoot (margins -3799 to -5504 ns). Met at tt, ss_cold and ff_cold. The gate trips at 1.47 to 1.56 V with at least 99.37 % of the current held; 1.5553 V at ss_hot (over 1.55); 0.34 to 1.09 uA (over its 0.2 uA budget). Three attempts in docs/attempts/startup_supply_*.md; listed |
-| R10 | "not coarse" does not clear a store that powered up at 1 | startup bench, ramp100_q1 at fs_hot, in CI | open: margin -4768 ns; the store is cleared, dominant, by power-down and supply low (design notes 41), but the gate's retry sets ready before it trips. Listed as R9 |
+| R9 | the OTA winds up on a starved loop during a supply ramp | startup bench, supply ramps of 1, 10 and 100 us with en high, store forced to 0 and 1, every corner; sgood bench (rows sgood_trip, sgood_hold, sgood_current) | revision 3: the 1.65x wind-up figure was an artifact of the reading, the pins' junction current at vdd = 43 mV (design review S4); the gate and its hold are withdrawn (design notes 46). A ramp's peak now counts from the moment the supply passes half its final value: the ramp cases of the startup bench peak at most 1.23 (ff_cold, ramp100_q1), and every case of the bench meets its margin at every corner. Revision 2's figures, for the record: margins -3799 to -5504 ns on the 100 us ramp at ss_hot, ff_hot, fs_cold and fs_hot; three attempts in docs/attempts/startup_supply_*.md |
+| R10 | "not coarse" does not clear a store that powered up at 1 | startup bench, ramp100_q1 at fs_hot, in CI | revision 3: met; ramp100_q1 sets ready once, after the outputs reach 90 %, at every corner (at fs_hot, margins of 369 ns or more over every case). A store powered up at 1 is cleared at once by "not running" |
 
 The loop bench now assembles vbr_bias from its leaves so that the operating point is taken with
 the gate reading "good" (design notes 42); the planted faults changed with revision 2 (design
@@ -107,3 +107,30 @@ without its start-up (master 0.80 uA, err_pct 1.16 %; at 27 and 125 C it gave no
 loop bench's own assembly of vbr_bias does not carry the slip; its check against the fixture's
 vbr_top refuses (pm_deg none). Why the loop starts at -40 C with the start-up's vg pin cut was
 not analysed; this listed miss stands.
+
+## Findings of the review of revision 3 (S1 to S10)
+
+The review of commit e6c0ee7 (design review, section "Revision 3"). Figures: the signoff run of
+commit f5db672 in the tree (`signoff run signoff/vbr.toml`, leaves drawn and extracted; the OTA,
+ready, the mux and vbr_sgood on the schematic), unless a row names another run.
+
+| # | finding | run | result |
+|---|---|---|---|
+| S1 | the supply-good gate is a relaxation oscillator | startup bench, seventeen cases (en edges, glitches, power-downs of 0.1, 0.3 and 3 us, supply ramps of 1, 10 and 100 us with en high and the store forced to 0 and 1, two sags), every corner | met: the gate is withdrawn (design notes 46); every case sets ready once, after the outputs reach 90 % (margins 346 ns or more, ff_hot ramp1_q0); worst start-up 3.38 us (ss_cold, ramp1_q0) |
+| S2 | coarse detection misfires at a starved supply | startup bench, ramp cases, every corner; ready block bench, low-supply case (row ready_lowsupply) | met: ramp cases as S1; ready never set while the replica of the reference branch is starved, at any corner (design notes 47) |
+| S3 | the gate's trip leaves 65 mV of supply at ss_hot | sgood bench, read at ready on a slow fall, every corner (rows sgood_trip, sgood_hold, sgood_current) | met: ready falls at 1.451 (fs_hot) to 1.534 V (ff_cold); the master holds 99.55 % or more of its value; h draws at most 0.016 uA (ss_hot) |
+| S4 | R9's wind-up figure was a reading artifact | startup bench, ramp cases' peaks counted from half the final supply, every corner | met: ramp peaks at most 1.23 (ff_cold, ramp100_q1); every case at most 1.37 (ff_cold, sag_cvdd) (row peak_startup) |
+| S5 | the loop rings into the 2 % band | loop, wake and model benches, every corner; ready_trip_sigma at tt | phase margin 64.4 (ff_hot) to 71.3 degrees (ff_cold) (budget 55); undershoot at most 0.0009 % (budget 1); ready_trip_sigma 0.53 % (limit 1.5). model_wake 0.21 (ss_hot) to 2.75 % (fs_hot) at five corners; no value at ss_cold and ff_cold, where the fit refuses the order of revision 3's start-up (listed; the refit is the next step) |
+| S6 | 55 degrees does not keep the undershoot out of the band | wake bench, row undershoot, every corner; loop bench | met: as S5; the zero in series with Cc (design notes 49) |
+| S7 | more Cc costs wake-up | wake bench, every corner, against the 3.0 us budget | wake-up 1.67 (ff_hot) to 3.31 us (ss_cold): within 3.0 us at six corners; ss_cold 3.31 us, over the budget (the injector's bound, design notes 51 and 54) |
+| S8 | a dominant clear on h turns the overshoot into a falling ready | wake bench, row ready_falls, every corner; row ready_order_mc, 30 samples at tt, ss_cold, ss_hot and ff_hot; ready block bench, row loss_filter | met: ready never falls after its first rise; ready rises in all 120 samples, never early (least margin 337 ns, ff_hot); loss filter 1.20 (ss_hot) to 2.03 us (ss_cold) |
+| S9 | a short power-down leaves the core charged | startup bench, power-downs of 100 ns, 0.3 us and 3 us, every corner | met: peaks at most 1.28 (ss_cold, pd100); va and vb clamped to vss in power-down |
+| S10 | a sag with en high rejoins a charged pre-charge capacitor | startup bench, sag from the corner's supply to 1.2 V and back (20 us each way) with cv forced to 0 and to vdd, every corner | met: both sags recover and ready rises after the outputs reach 90 %; peaks at most 1.37 (ff_cold). cv's switch follows the latch ran |
+
+The injector's upper bound is back in the start-up's own configuration (`signoff/vbr_start.toml`,
+row inject at most 0.8 uA): 0.34 (ss_cold) to 0.77 uA (ff_hot), SIGNOFF PASS with the leaf drawn
+(design notes 51).
+
+`make zero-state` (finding 11) on revision 3, commit 3a38551 (docs/zero-state.md): every bench of
+the macro gives no value at tt, dvbe at -40 C included; the miss listed after revision 2 no
+longer occurs. Why revision 2 ran at -40 C without its start-up was not analysed.

@@ -5,20 +5,20 @@ a copy, every bench once at tt on the netlists that signoff/vbr.toml names (the 
 extracted, the rest schematic; mismatch with 2 samples). Each bench must
 give no value for the figures that its rows judge. The ready block bench (ready_trip) drives
 the ready block alone from its own sources, so it is not run here. Run on 2026-12-26 from
-commit 92a0e9d with uncommitted changes in: README.md docs/datasheet.md docs/design-notes.md docs/review.md signoff/pending tests/zero_state.sh.
+commit 3a38551.
 
 | bench | master_ua read (each run) | judged figures (each run) | result |
 |---|---|---|---|
-| wake | 2.7484835877e-06 2.7916099695e-06 2.8020657112e-06 2.8040973219e-06 2.8103948251e-06 2.8113519015e-06 2.8143511616e-06 2.8159638566e-06 2.8178269990e-06 2.8185707904e-06 2.8190545041e-06 2.8192357299e-06 2.8206056849e-06 2.8219023088e-06 2.8221687253e-06 2.8228422151e-06 2.8245301278e-06 2.8245664052e-06 2.8272953002e-06 2.8279292907e-06 2.8279978499e-06 2.8287228906e-06 2.8301192783e-06 2.8306434448e-06 2.8311657977e-06 2.8362683788e-06 2.8396606558e-06 2.8413334263e-06 2.8437664510e-06 2.8489835348e-06 2.8539802839e-06 | wake_us=none ready_margin_ns=none startup_pct=none trip_pct=none peak_ratio=none | PASS |
-| outputs | 2.79872E-06 2.79873E-06 2.79874E-06 | err_pct=none | PASS |
-| supply | 2.8522E-06 | master_change_pct=none | PASS |
-| testpin | 0.601311 | err_pct=none | PASS |
-| mismatch | 2.81499E-06 2.81818E-06 | out_sigma_pct=none | PASS |
-| pd | 2.79608E-06 | idd_na=none | PASS |
-| active | 2.79609E-06 | idd_ua=none | PASS |
-| loop | 1.00409 | pm_deg=none | PASS |
-| startup | 2.6016900000e-06 | worst_us=none peak_ratio=none | PASS |
-| dvbe | 0.000136778 0.800841 2.79609E-06 | err_pct=1.16361,none | FAIL |
-| sgood | 6.2473892155e-06 | trip_fall_v=none hold_pct=none trip_rise_v=none | PASS |
+| wake | 1.5525786361e-06 1.5532087396e-06 1.5532674512e-06 1.5552186251e-06 1.5555691304e-06 1.5559152206e-06 1.5584586573e-06 1.5584607023e-06 1.5592651731e-06 1.5595543180e-06 1.5603349251e-06 1.5607045245e-06 1.5607542077e-06 1.5625778300e-06 1.5627207444e-06 1.5637688169e-06 1.5640895783e-06 1.5641401556e-06 1.5647789198e-06 1.5649240294e-06 1.5662397856e-06 1.5664936068e-06 1.5671141194e-06 1.5673805722e-06 1.5685706940e-06 1.5699558939e-06 1.5705005628e-06 1.5721664676e-06 1.5721833205e-06 1.5725519331e-06 1.5729846932e-06 | wake_us=none ready_margin_ns=none startup_pct=none trip_pct=none peak_ratio=none | PASS |
+| outputs | 1.55707E-06 1.55708E-06 | err_pct=none | PASS |
+| supply | 1.56316E-06 | master_change_pct=none | PASS |
+| testpin | 1.4231E-06 | err_pct=none | PASS |
+| mismatch | 1.56114E-06 1.56175E-06 | out_sigma_pct=none | PASS |
+| pd | 1.55808E-06 | idd_na=none | PASS |
+| active | 1.55808E-06 | idd_ua=none | PASS |
+| loop | 1.00408 | pm_deg=none | PASS |
+| startup | 1.5619700000e-06 | worst_us=none peak_ratio=none | PASS |
+| dvbe | 1.45066E-06 1.55808E-06 7.37267E-05 | err_pct=none | PASS |
+| sgood | 1.5589998044e-06 | trip_fall_v=none hold_pct=none trip_rise_v=none | PASS |
 
-At least one bench gave a value or could not run: FAIL.
+Every bench gave no value: PASS.
