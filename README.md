@@ -67,7 +67,9 @@ schematics. signoff labels such a run "on the schematic", since not every block 
 The model row compares the real-number model with those transistors; the self-test rows come
 from its benches in Icarus and its routed layout. "Worst" is the worst of the corners that the
 row names: tt, ss_cold, ss_hot, ff_cold, ff_hot and the project corners fs_cold and fs_hot. The
-run ends SIGNOFF OPEN: the one row that fails stands in `signoff/pending`.
+run ends SIGNOFF OPEN: the one row that fails stands in `signoff/pending`. `.ci/run` on a clean
+clone of commit 9c16f46 (empty HOME, 8 cores, 1664 s in all) repeated the run with the same
+figures, row for row, and ended with the same verdict.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
@@ -128,10 +130,9 @@ fault, a missing strap in its layout, is caught by its LVS.
 
 Each drawn leaf also passes its own configuration (`signoff/vbr_core.toml`, `vbr_mirror.toml`,
 `vbr_start.toml`: DRC in the kit's KLayout deck and Magic's rules, LVS, and its rows on the
-extracted leaf at the five corners), SIGNOFF PASS each; `.ci/run` runs all three. The figures
-below are from `signoff run signoff/vbr_start.toml` at commit ecad85c and, for the two leaves
-that revision 3 left unchanged, from the CI run of commit 92a0e9d. Sizes are the bounding boxes
-of the GDS that `make layout` writes, as `make layout-png` prints them:
+extracted leaf at the five corners), SIGNOFF PASS each, in the `.ci/run` of commit 9c16f46; the
+figures below are from that run. Sizes are the bounding boxes of the GDS that `make layout`
+writes, as `make layout-png` prints them:
 
 | leaf | size | its own rows | result |
 |---|---|---|---|

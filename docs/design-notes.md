@@ -517,8 +517,10 @@ repository.
 ## 53. An undershoot at ff_cold as the injector handed over (start-up, OTA; revision 3)
 - Seen (wake bench, schematic, the OTA's zero with revision 2's injector): at ff_cold the outputs
   fell 14.96 % below final after the first peak.
-- Cause: the injector, 2.1x final at that corner, carried the mirror until coarse detection ended
-  it; the OTA had not yet taken over, and the current fell when the injector stopped.
+- Likely cause, not analysed further: the injector, 2.1x final at that corner, carried the mirror
+  until coarse detection ended it, before the OTA had taken over, so the current fell when the
+  injector stopped. The figure went away with the injector's bound, and was not chased on its
+  own.
 - Fix: the injector's bound (note 51), at most 0.8 uA. With the start-up of note 54 the
   undershoot is at most 0.0009 % at every corner (wake bench, leaves drawn).
 
