@@ -629,17 +629,17 @@ kept here.
   C; the cascode row below, each cascode under its unit, dummies at both ends; vg on metal1
   along the unit gates, vcas on metal3 along the cascode gates; an n-tap strip under the vdd rail
   and another under the cascodes (Magic's LU.3); the small parts on the left.
-- vbr_start (200.2 x 79.8 um): a pfet row over a channel of metal1 tracks over an nfet row, each
+- vbr_start (181.9 x 79.8 um): a pfet row over a channel of metal1 tracks over an nfet row, each
   inverter's pfet over its nfet, every device in its own guard ring; XCV (22 x 22 um) alone on the
   right and XCK (4 x 4 um) in the pfet row, with nothing over or under either. The MIMs' bottom
   plates (the larger substrate parasitic, 11.3 against 2.3 fF on a lone 22 x 22 um cell) are the
-  inverter-driven xk and e4; cv and the kick line are top plates. vg's track lies between vss
-  and vdd, at most 0.9 fF from any switching net; kick, boost and isense are pinned at their own
-  devices (note 38). Revision 3's resistors stand over the vdd rail with no guard ring (the body
-  is the substrate): the kick line's twenty 50 um segments of res_high_po as one block over the
-  kick column, and park's two beside them with XCPK (13 x 13 um); they set the bounding box's
-  height, most of which is empty over the rows. Shorter segments folded over the rows would
-  shrink the box; not done in revision 3.
+  inverter-driven xk and e4; cv and the kick line are top plates. vg's track lies between vss and
+  vdd, at most 0.9 fF from any switching net; kick, boost and isense are pinned at their own devices
+  (note 38). Revision 3's resistors stand over the vdd rail with no guard ring (the body is the
+  substrate): the kick line's twenty 50 um segments of res_high_po as one block over the kick
+  column, the boost line's twenty over the boost column, and park's two beside the kick line's with
+  XCPK (13 x 13 um); they set the bounding box's height, most of which is empty over the rows.
+  Shorter segments folded over the rows would shrink the box; not done in revision 3.
 
 ## Extraction of the MIM capacitors (observation, not a failure)
 - Magic's capacitance extraction of a lone 22 x 22 um cap_mim_m3_1 gives, beside the 985 fF
