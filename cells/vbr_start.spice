@@ -77,12 +77,12 @@ XCK kick e4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XKR kick kg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * steal: W8 L1 is 5.7x mnd (L1 has the higher threshold); injector x steal 5.7 > 2
 XKS kick nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* injector: half the kick diode, 0.20 to 0.74 uA from vg over the corners (row inject, at most 0.8)
+* injector: half the kick diode, 0.34 to 0.77 uA from vg over the corners (row inject, at most 0.8)
 XINJ vg kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * boost line: a switch that kg opens into 1 mohm, as the kick line; the ota's boost tail copies
 * the boost diode. the w0.6 l16 pull-up it replaces gave 3x more at ff_cold than at ss_cold
 XRBS rb0 kg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* twenty 50 um segments of res_high_po w 0.35, a second row beside the kick line's
+* twenty 50 um segments of res_high_po w 0.35, one row over the boost column
 XRB1 rb0 rb1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -139,10 +139,11 @@ XR2M r2n run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1
 * park: vcas clamp and the cascode bias switch; falls at once, rises through rc
 * so that vg's pull-up turns the units off before vcas falls (a 1.5x peak at ff_cold)
 XR3P pk1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* 100 kohm, two 50 um segments in the kick resistor's row
+* 100 kohm, two 50 um segments beside the kick resistor's row
 XRP1 pk1 pk2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRP2 pk2 park vss sky130_fd_pr__res_high_po w=0.35 l=50
 * 13 x 13 um to vdd: park crosses half supply 31 to 48 ns after en falls
 XCPK park vdd sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* w0.84: park falls at once against xcpk as running rises
 XR3N park run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends vbr_start

@@ -254,37 +254,28 @@ proc reslink {x0 yb0 a b top} {
   if {$top} { set y1 [expr {$yb0 + 52.4}] } else { set y1 [expr {$yb0 + 1.3}] }
   rect m1 [expr {[rx $x0 $a] - 0.125}] $y1 [expr {[rx $x0 $b] + 0.125}] [expr {$y1 + 0.5}]
 }
+# a series chain: segments linked top and bottom in turn, its two ends down onto their tracks
+proc reschain {name nx x0 y0 na nb} {
+  global stubs
+  lassign [resrow $name $nx $x0 $y0] a1 b1 a2 b2
+  for {set k 0} {$k < $nx - 1} {incr k} { reslink $a1 $b1 $k [expr {$k + 1}] [expr {$k % 2 == 0}] }
+  foreach {net k} [list $na 0 $nb [expr {$nx - 1}]] {
+    set xs [rx $a1 $k]
+    set ys [expr {$b1 + 1.0}]
+    v1 $xs $ys
+    lappend stubs $net $xs $ys 1
+  }
+  return [list $a1 $b1 $a2 $b2]
+}
 set yr [expr {max($yvdd, $cky2) + 1.5}]
 # kr's end 1 um left of XIPU, kick's end right of XCK
-set rk0 [expr {$ckx1 - 5.03 - 1.0 - 0.175}]
-lassign [resrow XRK 20 $rk0 $yr] ra1 rb1 ra2 rb2
-for {set k 0} {$k < 19} {incr k} { reslink $ra1 $rb1 $k [expr {$k + 1}] [expr {$k % 2 == 0}] }
-foreach {net k} {kr 0 kick 19} {
-  set xs [rx $ra1 $k]
-  set ys [expr {$rb1 + 1.0}]
-  v1 $xs $ys
-  lappend stubs $net $xs $ys 1
-}
+reschain XRK 20 [expr {$ckx1 - 5.03 - 1.0 - 0.175}] $yr kr kick
 # the boost resistor's twenty over the left of the boost column, clear of XRBS and XMR
 lassign $colx(XBR) bx1 bx2
-lassign [resrow XRB 20 [expr {$bx1 + 1.0}] $yr] qa1 qb1 qa2 qb2
-for {set k 0} {$k < 19} {incr k} { reslink $qa1 $qb1 $k [expr {$k + 1}] [expr {$k % 2 == 0}] }
-foreach {net k} {rb0 0 boost 19} {
-  set xs [rx $qa1 $k]
-  set ys [expr {$qb1 + 1.0}]
-  v1 $xs $ys
-  lappend stubs $net $xs $ys 1
-}
+reschain XRB 20 [expr {$bx1 + 1.0}] $yr rb0 boost
 lassign $colx(XR2M) px1 px2
 set pc [expr {($px1 + $px2) / 2}]
-lassign [resrow XRP 2 [expr {$pc - 0.175 - 0.415}] $yr] pa1 pb1 pa2 pb2
-reslink $pa1 $pb1 0 1 1
-foreach {net k} {pk1 0 park 1} {
-  set xs [rx $pa1 $k]
-  set ys [expr {$pb1 + 1.0}]
-  v1 $xs $ys
-  lappend stubs $net $xs $ys 1
-}
+lassign [reschain XRP 2 [expr {$pc - 0.175 - 0.415}] $yr pk1 park] pa1 pb1 pa2 pb2
 # XCPK: top plate park (metal4 from a via stack on park's pad), bottom plate vdd
 set xm [expr {$pa2 + 3.0}]
 box values [r $xm]um [r $yr]um [r $xm]um [r $yr]um

@@ -15,7 +15,8 @@ back by a replica of Mp, all of which end when coarse detection sees the loop at
 of final. A low supply never resets the loop. Ready is set once coarse detection, "running" and
 a headroom signal h (the reference branch's Mn keeps its saturation margin) have held for a
 settling delay; power-down and "not running" clear it at once, and a loss of h or of coarse
-detection clears it once it outlasts a 1.2 to 2.0 us filter, longer than the overshoot.
+detection clears it once it outlasts a 1.2 to 2.0 us filter, longer than the overshoot. These
+figures come from the run under Results, with the leaves extracted.
 
 The three leaves of `vbr_bias` (the core, the mirror and the start-up) are drawn in Magic Tcl
 (`layout/`) from the kit's device generators, and every row is simulated with their extracted

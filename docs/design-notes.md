@@ -421,8 +421,8 @@ repository.
 - Seen (design review, findings S1 and S3, on the CI run of commit e6c0ee7): on the 100 us supply
   ramp the gate killed each start in its overshoot and retried on its timer, twelve times at
   ss_hot, and one retry set ready. Its trip at ss_hot, 1.555 V, left 65 mV of the lowest supply.
-- Cause: the gate held the macro as in power-down, on a level that the loop's own overshoot moves,
-  and released it on a timer: a relaxation oscillator.
+- Cause (as the design review read the 100 us ramp): the gate held the macro as in power-down, on a
+  level that the loop's own overshoot moves, and released it on a timer: a relaxation oscillator.
 - Fix: the gate's hold, timer and release are withdrawn, and a low supply never resets the loop.
   vbr_sgood now gives a headroom signal h (a tenth of xmn's triode loss, gain 7, against a copy
   of the unit current), which only qualifies ready: ready's delay runs while coarse detection,
@@ -440,9 +440,9 @@ repository.
 - Seen (design review, finding S2): with the gate's output tied low, at tt and vdd near 1.25 V
   the pair read "coarse" with the outputs at 0.45 of final and vg near 30 mV, and ready followed
   T_d later (margins -3.9 us at tt, -0.76 at ss_cold, -0.33 at ff_cold).
-- Cause: the load's diode sat on the va side and the output z on the vb side. Below the load's
-  headroom the starved diode no longer set z, and the pair's state came from a balance of
-  leakages, which at tt read "coarse".
+- Cause (the ramp as the design review read it; the pair's nodes not re-read here): the load's diode
+  sat on the va side and the output z on the vb side. Below the load's headroom the starved diode no
+  longer set z, and the pair's state came from a balance of leakages, which at tt read "coarse".
 - Fix: the diode on the vb side, so that a starved diode hands its current to the va side and z
   falls ("not coarse") by construction; the pair is five units against eight (ln 1.6), which
   keeps the trip near 0.7 of final; the level shift is a pfet on z against a 0.4 copy of the
@@ -455,8 +455,9 @@ repository.
 ## 48. The delay's restart figure (bench; revision 3)
 - Seen (ready block bench, schematic): after a 50 ns pulse of "not running", restart_pct read
   well over 100 % at every corner.
-- Cause: a loss of "running" now also clears coarse detection (y2 is held high while not
-  running), which returns some time after the pulse ends; the figure counted from the pulse's end.
+- Cause, from the bench's printed edges, not a waveform read here: a loss of "running" now also
+  clears coarse detection (y2 is held high while not running), which returns some time after the
+  pulse ends; the figure counted from the pulse's end.
 - Fix: restart_pct counts ready's rise from the later of the pulse's end and coarse detection's
   return, over td_ns, as the row's text (the delay restarts from zero) reads. Same run: 99.9 to
   112.6 %.
@@ -492,8 +493,8 @@ repository.
   (finding S9). Halving the injector (XINJ W 1 L 2, half the kick diode) met the bound but left
   0.20 uA at ss_cold, and the 1 us supply ramp at ss_cold then took 5.015 us on the schematic and
   5.47 us drawn (limit 5).
-- Cause: the kick line's pull-up, a long pfet (W 0.6 L 16), spread 3x over the corners (0.5 to
-  1.5 uA); halving the injector halved its low end too.
+- Cause (the inject bench's currents): the kick line's pull-up, a long pfet (W 0.6 L 16), spread 3x
+  over the corners (0.5 to 1.5 uA); halving the injector halved its low end too.
 - Fix: the kick line is a switch that kg opens (XIPU, W 0.84 L 0.5) into 1 Mohm of res_high_po
   (twenty 0.35 x 50 um segments), so the current is (vdd - vgs) / R: 0.34 to 0.77 uA injected over
   the five corners of the start-up's configuration (signoff run signoff/vbr_start.toml, drawn,
@@ -545,8 +546,7 @@ repository.
   | boost line from 1 Mohm, W32 | 1.47 (fs_cold) | 1.52 to 3.23 |
   | boost line from 1 Mohm, W64 (kept) | 1.28 (ss_cold) | 1.60 to 3.33 |
 
-  Taking cv off vg earlier made the peak worse: the capacitor slows vg's fall, not the loop's
-  recovery.
+  Taking cv off vg earlier made the peak worse; its waveforms were not read further.
 - Fix: the boost line is a switch XRBS that kg opens into 1 Mohm of res_high_po, as the kick line
   (note 51), and XRSD is W64. Drawn (signoff sim of wake and startup, seven corners, commit
   ecad85c): wake-up 1.67 to 3.31 us, peak 1.31 (wake) and 1.37 (startup) at most, startup 3.38 us
