@@ -3,10 +3,9 @@ vasbiasref testpin: the test mux through all sixteen codes, itest against the ma
 * 1 ns edge. tsel3..0 then count 0, 1, ..., 15 from t0 = 13 us (12 us after en), each code held
 * for T = 2.5 us: bit i is a pulse of period 2^(i+1) T, through the fixture's 1 kohm, 1 ns edges.
 * itest settles into 20 pF behind 1 kohm with tau = 20 ns. A code change also drives two cascode
-* gates from vdd to vcas, whose charge kicks vcas: the master moves by up to 5 % at ss_cold
-* (1.4 % tt, 0.6 % ff_hot) and settles within about 1.5 us (scratch runs at tt, ss_cold, ss_hot,
-* ff_hot: the two 0.5 us halves of each window agree within 0.01 %). Each code is read as the
-* mean over the last 1 us of its hold.
+* gates from vdd to vcas, whose charge kicks vcas and disturbs the master and every output for up
+* to about 1 us. Each code is read as the mean over the last 1 us of its hold, 1.5 us after the
+* change.
 * Prints:
 *   err_pct        worst of codes 1..9 of abs(I_itest / I_master - 1), in %
 *   divert_pct     worst, over codes 2..9, of the diverted output's own pin current / I_master, in %

@@ -13,8 +13,8 @@
 * passes vdd (VSG = vdd) and the nfet is off with VGS = -vcas. A driver never loads vcas with DC
 * current; only the off pfets' leakage flows into it (0.3 nA for the block at ff 125 C).
 * A code change swings two cascode gates from vdd to vcas, and their charge (about 0.12 pC each)
-* kicks vcas: the master and the outputs move by up to 5 % at ss_cold (1.4 % tt, 0.6 % ff_hot)
-* for about 1 us after the change (testpin runs). In normal use the code is static.
+* kicks vcas and disturbs the master and every output for up to about 1 us; the tester reads
+* itest after that. In normal use the code is static.
 *
 * Leakage: all logic is L = 0.5 um. A scratch ff, 1.98 V, 125 C run of single off devices gave
 * 15 nA for a W 0.42 L 0.15 pfet, against 10 to 30 pA at L = 0.5 (junction-limited); the whole

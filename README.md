@@ -16,7 +16,9 @@ of final. A low supply never resets the loop. Ready is set once coarse detection
 a headroom signal h (the reference branch's Mn keeps its saturation margin) have held for a
 settling delay; power-down and "not running" clear it at once, and a loss of h or of coarse
 detection clears it once it outlasts a 1.2 to 2.0 us filter, longer than the overshoot. These
-figures come from the run under Results, with the leaves extracted.
+figures come from the run under Results, with the leaves extracted. A power-down on en must
+last at least 100 ns, the start-up bench's shortest after a full wake-up: a shorter low pulse can
+leave ready high while the outputs are far below final.
 
 The three leaves of `vbr_bias` (the core, the mirror and the start-up) are drawn in Magic Tcl
 (`layout/`) from the kit's device generators, and every row is simulated with their extracted
@@ -59,18 +61,18 @@ Hierarchy: `vbr_top` = `vbr_bias` (`vbr_core` + `vbr_mirror` + `vbr_start`, draw
 
 ## Results
 
-All figures of the tables are from one run of `signoff run signoff/vbr.toml` in the tree at
-commit f5db672 on 2026-12-26, the circuit of revision 3 (later commits change documents and
-`signoff/pending` only); the run leaves its tables in `build/signoff/vbr/spec/`. vbr_core,
-vbr_mirror and vbr_start are simulated from their extracted layouts (capacitance only, with
-estimated loads on the wires between them); vbr_ota, vbr_ready, vbr_tmux and vbr_sgood from their
-schematics. signoff labels such a run "on the schematic", since not every block is extracted.
-The model row compares the real-number model with those transistors; the self-test rows come
-from its benches in Icarus and its routed layout. "Worst" is the worst of the corners that the
-row names: tt, ss_cold, ss_hot, ff_cold, ff_hot and the project corners fs_cold and fs_hot. The
-run ends SIGNOFF OPEN: the one row that fails stands in `signoff/pending`. `.ci/run` on a clean
-clone of commit 9c16f46 (empty HOME, 8 cores, 1664 s in all) repeated the run with the same
-figures, row for row, and ended with the same verdict.
+All figures of the tables are from one run of `signoff run signoff/vbr.toml` in the tree at commit
+f5db672 on 2026-12-26, the circuit of revision 3 (later commits change documents, comments,
+`signoff/pending` and vbr_start's drawing script, whose GDS is unchanged); the run leaves its tables
+in `build/signoff/vbr/spec/`. vbr_core, vbr_mirror and vbr_start are simulated from their extracted
+layouts (capacitance only, with estimated loads on the wires between them); vbr_ota, vbr_ready,
+vbr_tmux and vbr_sgood from their schematics. signoff labels such a run "on the schematic", since
+not every block is extracted. The model row compares the real-number model with those transistors;
+the self-test rows come from its benches in Icarus and its routed layout. "Worst" is the worst of
+the corners that the row names: tt, ss_cold, ss_hot, ff_cold, ff_hot and the project corners fs_cold
+and fs_hot. The run ends SIGNOFF OPEN: the one row that fails stands in `signoff/pending`. `.ci/run`
+on a clean clone of commit 9c16f46 (empty HOME, 8 cores, 1664 s in all) repeated the run with the
+same figures, row for row, and ended with the same verdict.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|

@@ -63,7 +63,7 @@ difference of one PNP against eight, across the core resistor, held by the OTA.
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | ground | 0 V | also the substrate and the PNP collectors |
-| en | CMOS input | 0 / vdd | 1: on; 0: power-down (outputs off, ready 0) |
+| en | CMOS input | 0 / vdd | 1: on; 0: power-down, for at least 100 ns (outputs off, ready 0) |
 | tsel0..tsel3 | CMOS inputs | 0 / vdd | test-mux code (table below) |
 | ready | CMOS output | 0 / vdd | set T_d (0.31 to 0.52 us) after coarse detection (the loop within 0.68 to 0.74 of final) has risen and stayed high; cleared at once by power-down, supply low or coarse detection falling, and held clear while the start-up sees no current (see Ready) |
 | iout1..iout8 | current outputs, sourcing | pin at 0.3 to 1.0 V | 1.00 uA at 27 C, PTAT |
@@ -78,6 +78,7 @@ difference of one PNP against eight, across the core resistor, held by the OTA.
 | output pin voltage | 0.3 | | 1.0 | V |
 | test pin voltage (held by the tester) | | 0.9 | | V |
 | en edge, 10 to 90 % (benches: 1 and 100 ns) | | | 100 | ns |
+| en low time (power-down; the start-up bench's case pd100) | 100 | | | ns |
 
 ## Electrical characteristics
 
@@ -122,7 +123,9 @@ x_c of final; a settling delay T_d then runs, and when it has run out with coars
 high, a store sets ready. Power-down, "supply low" (the supply-good gate, which the start-up turns
 into power-down), "not running" (the start-up's sense) and coarse detection falling clear the
 store, dominant, and empty the delay within 50 ns, so that the delay restarts from zero. Ready's
-output is gated by coarse detection and by the clear as well.
+output is gated by coarse detection and by the clear as well. This holds for a power-down of at
+least 100 ns (Operating conditions). A shorter low pulse on en can leave ready high while the
+outputs are far below final.
 
 Figures from the ready block bench (benches/vbr_ready_trip.sp, the ready block alone driven as the
 loop drives it), CI run, schematic:
@@ -150,8 +153,9 @@ comes 348 ns or more after the last moment that any output is below 90 % (CI run
 | 2 to 9 | iout1 to iout8 (code k gives output k-1) | that output diverted from its pin |
 | 10 to 15 | off | all eight at their pins |
 
-Everything is off in power-down. A code change moves vcas for about 1 us (design notes 14): the
-tester reads itest after that. In normal use the code is static at 0.
+Everything is off in power-down. A code change kicks vcas and disturbs the master and every output
+for up to about 1 us (design notes 14); the tester reads itest after that. In normal use the code
+is static at 0.
 
 ## Self-test
 

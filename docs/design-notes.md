@@ -113,11 +113,13 @@ repository.
   unchanged at every corner (startup and wake benches, five corners).
 
 ## 14. A code change of the test mux kicks vcas (mux; test mode only)
-- Seen: outputs and master move by up to 5 % at ss_cold (1.4 % tt, 0.6 % ff_hot) for about 1 us
-  after a code change (testpin runs).
+- Seen: a code change disturbs the master and every output for up to about 1 us. The
+  percentages first written here, and in the mux's header and the testpin bench, were several
+  times too small; they are withdrawn, and no bench of the project prints the disturbance.
 - Cause: two cascode gates (about 0.12 pC each) swing from vdd to vcas, which has about 1 pF
   and is fed through XMB.
-- Not fixed: static figures are unaffected and the testpin bench reads 1.5 us after each change.
+- Not fixed: the tester reads itest after that, and the testpin bench reads each code over the
+  last 1 us of its 2.5 us hold; static figures are unaffected. In normal use the code is static.
   A gate could be pulsed to vss before it joins vcas, or vcas made stiffer.
 
 ## 15. Ready fails under mismatch (ready; open)
@@ -552,6 +554,19 @@ repository.
   ecad85c): wake-up 1.67 to 3.31 us, peak 1.31 (wake) and 1.37 (startup) at most, startup 3.38 us
   at most. ss_cold stays over the 3.0 us wake-up budget: the pre-charge lands vg 0.32 V above its
   final value there and the bounded injector (0.34 uA) must discharge it first.
+
+## 55. A power-down shorter than 100 ns can leave ready high (ready; limited in the datasheet)
+- Seen (scratch runs of an earlier session, the three leaves extracted, en from a
+  sky130_fd_sc_hd__buf_2, en pulsed low once after a full wake-up; not rerun here): with en low
+  for 3 to 15 ns, ready stayed high, or came back high, while outputs fell well below 90 % of
+  final, at every corner. Pulses of 20, 30, 100 and 300 ns and 1 us were clean.
+- Cause: the settling delay's capacitor is emptied within about 50 ns of power-down (architecture,
+  vbr_ready), so a shorter power-down lies outside the design. A pulse of 3 to 8 ns reaches pd and
+  the clamps and knocks the loop down without clearing the store; one of 8 to 15 ns clears it, and
+  ready then rises for 4 to 9 ns with the outputs below 90 %. That glitch's path was not traced.
+- Not fixed in the circuit: the datasheet asks for en low for at least 100 ns, the start-up
+  bench's case pd100, met at every corner in the run of the README's tables. No bench runs a
+  shorter power-down after a full wake-up; the 3 to 15 ns pulses fail.
 
 ## Reasons behind the sizes, moved out of the cells
 The cells carry short labels; the reasoning that they carried before the leaves were drawn is
