@@ -560,10 +560,11 @@ repository.
   sky130_fd_sc_hd__buf_2, en pulsed low once after a full wake-up; not rerun here): with en low
   for 3 to 15 ns, ready stayed high, or came back high, while outputs fell well below 90 % of
   final, at every corner. Pulses of 20, 30, 100 and 300 ns and 1 us were clean.
-- Cause: the settling delay's capacitor is emptied within about 50 ns of power-down (architecture,
-  vbr_ready), so a shorter power-down lies outside the design. A pulse of 3 to 8 ns reaches pd and
-  the clamps and knocks the loop down without clearing the store; one of 8 to 15 ns clears it, and
-  ready then rises for 4 to 9 ns with the outputs below 90 %. That glitch's path was not traced.
+- Cause, from the architecture's vbr_ready and not read from a waveform here: the settling
+  delay's capacitor is emptied within about 50 ns of power-down, so a shorter power-down lies
+  outside the design. In those runs a pulse of 3 to 8 ns reached pd and the clamps and knocked
+  the loop down without clearing the store; one of 8 to 15 ns cleared it, and ready then rose for
+  4 to 9 ns with the outputs below 90 %. That glitch's path was not traced.
 - Not fixed in the circuit: the datasheet asks for en low for at least 100 ns, the start-up
   bench's case pd100, met at every corner in the run of the README's tables. No bench runs a
   shorter power-down after a full wake-up; the 3 to 15 ns pulses fail.
